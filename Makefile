@@ -1,0 +1,60 @@
+# ============================================================================
+# Makefile   build flow of the ain_esd cells
+# ============================================================================
+
+# The kit xschemrc sources the helper scripts of $(PDK), so a PDK value left
+# in the environment by another kit makes it fail. It is pinned here.
+PDK_ROOT ?= /opt/pdk
+PDK       = ihp-sg13g2
+export PDK_ROOT PDK
+
+CELLS     = clamp_trigger clamp_driver clamp_bigfet pad_steer pad_secondary
+XSCHEMRC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLIST   = build/netlist
+
+.PHONY: netlist sweep zap test signoff check clean
+.DELETE_ON_ERROR:
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+netlist: $(CELLS:%=$(NETLIST)/%.spice)
+
+# $HOME/.xschem is created first because xschem can exit 1 without a netlist
+# when it is missing. top_is_subckt takes the port order from the cell symbol.
+$(NETLIST)/%.spice: design/%.sch design/%.sym
+	mkdir -p $(NETLIST) $$HOME/.xschem
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(NETLIST) -N $*.spice $<
+	test -s $@
+	grep -q '^\.subckt $* ' $@
+	! grep -q 'sub!' $@
+
+# ----------------------------------------------------------------------------
+# Length sweep, recorded in doc/
+# ----------------------------------------------------------------------------
+
+sweep:
+	mkdir -p doc/plots
+	python3 model/length_sweep.py
+
+# ----------------------------------------------------------------------------
+# Whole-IP zap, tests and sign-off
+# ----------------------------------------------------------------------------
+
+zap: netlist
+	signoff sim signoff/ain_esd.toml hbm_pad --corner tt
+
+test: netlist
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/ain_esd.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+v {xschem version=3.4.7 file_version=1.2
+* ================================================================
+* clamp_bigfet.sym   rail clamp NMOS
+* ================================================================
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout sim_pinnumber=1}
+L 4 0 60 0 80 {}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout sim_pinnumber=2}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=GATE dir=in sim_pinnumber=3}
+T {VDD} -10 -55 0 0 0.2 0.2 {}
+T {VSS} -10 43 0 0 0.2 0.2 {}
+T {GATE} -75 -6 0 0 0.2 0.2 {}
+T {@symname} -80 -100 0 0 0.25 0.25 {}
+T {@name} 60 -100 0 0 0.25 0.25 {}
