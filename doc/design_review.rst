@@ -1,0 +1,142 @@
+.. ============================================================================
+.. design_review.rst   review findings of the ain_esd plan
+.. ============================================================================
+
+=====================
+ain_esd design review
+=====================
+
+1 Findings of the plan
+======================
+
+The plan was read by reviewers who had no part in it and got only the
+requirements and the plan. Each finding below was worked as a concrete case and
+fixed in the plan before design work. The table gives the failing case, its
+severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - hbm_vdd at ss_cold, 2 ns edge, all nodes at 0 V. The decoupling alone
+       takes the rail from 0.5 V to 2.4 V in 0.37 ns, faster than a 20 mA last
+       stage can lift the BigFET gate.
+     - high
+     - Turn-on budgeted by charge (GATE above 1.2 V within 0.55 ns), a strong
+       first stage that charges the hold capacitor at once, N2 preset low by a
+       capacitor to VSS, a VDD-to-GATE boost capacitor.
+     - Rows rail_peak and function_typ at rise 2 ns. hbm_vdd prints
+       gate_delay_ns at every corner.
+   * - F2
+     - hbm_pad at +2 kV, 2 ns edge, ss_cold. CORE follows the pad through a
+       70 ps time constant and passes 2.8 V before the secondary, on the slow
+       GATE net, conducts.
+     - high
+     - GATE above 0.8 V before the rail passes 2.0 V, rppd raised to 1 kOhm,
+       pad_peak printed.
+     - Rows gate_peak, function_typ and function at rise 2 ns.
+   * - F3
+     - leakage at ff_hot. A 3000 um BigFET leaks about 30 uA at minimum
+       length, and no length brings it under the 1.2 uA share of the clamp
+       row.
+     - high
+     - One-finger length sweeps before sizing, BigFET and last stage sized
+       together. The sweep showed that no single device meets both figures, so
+       the BigFET became a two-high stack (section 2).
+     - ``make sweep`` (doc/length_sweep.csv, doc/bigfet_options.csv) and row
+       clamp_leakage.
+   * - F4
+     - leakage at ff_hot with the pad at 0.66 V. A 200 ohm secondary leaks
+       about 23 nA, three quarters of the pad row.
+     - medium
+     - rppd of 1 kOhm and a secondary sized from the gate budget, not for a low
+       resistance.
+     - Rows pad_leakage and gate_peak.
+   * - F5
+     - leakage at ff_hot. The pad source carries I_N + I_sec - I_P, so two
+       currents each 2.5 times their budget read as 3 nA.
+     - medium
+     - i_pad is the sum of the magnitudes of the three device currents, read
+       at leaf cells placed at the bench's top level. i_pad_net is printed for
+       the electrode error.
+     - Row pad_leakage. tests/test_measure.py checks unequal currents in both
+       orders and both signs.
+   * - F6
+     - +2 kV pad zap. The pad reaches about 3.5 V on the steering NMOS drain,
+       above the drain breakdown of a minimum-length device, and the models
+       show no breakdown.
+     - medium
+     - Devices that are off during a zap and face PAD, CORE or the rail are at
+       non-minimum length. The datasheet lists peak drain voltage against
+       breakdown as a limit the models do not show.
+     - pad_peak in hbm_pad. The stress table is pending with the datasheet.
+   * - F7
+     - hold_ns from the all-zero start reads about 0 ns on a healthy clamp, and
+       fails to measure when the release is slower than the window.
+     - medium
+     - hold_ns runs from the rail peak to the first later time at which GATE
+       is below half of VDD, and is 2000 when that does not happen.
+     - Row hold. tests/test_measure.py checks an early glitch, a late fall and
+       no fall.
+   * - F8
+     - A straight-line model through the 2 kV point is 15 to 25 % off at 0.5
+       and 4 kV and leaves out the bus drop.
+     - medium
+     - Power-law BigFET with bus resistance, GATE(t) from a driver run, rail
+       integrated in time, worse edge compared at 2 kV.
+     - Row model_agreement (pending, model not built yet).
+   * - F9
+     - A typical trigger constant of 0.25 us becomes 0.38 us at ff_cold, on the
+       bound of a 0.1 V lag during the 5 us wake.
+     - low
+     - Typical constant of 0.2 us (0.3 us at ff_cold).
+     - Row ramp_current with 8 mismatch samples at every corner.
+
+2 Later findings
+================
+
+The cases below came after the plan was fixed. The first was found by a second
+reading of the plan. The others were found by simulation of the first-cut
+schematic and changed the design inside its cells, not the ports of the
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Steering devices at ff_hot. Their 10 nA budget allows about 14 um of
+       channel, while 1.33 A needs 89 um of drain perimeter. Fingers with
+       shared drains give about 1 um of gate per um of perimeter, so the pad
+       row pushes the devices below the current-density rule.
+     - medium
+     - The drain junction is sized apart from the channel. Each steering
+       device has 90 um of ungated drain perimeter entered as ad and pd in
+       the netlist, and 3 um (NMOS) or 16 um (PMOS) of channel.
+     - Bench junction with goals of at least 89 um on each device, tested by
+       tests/test_junction.py. Row pad_leakage.
+   * - C2
+     - hbm_pad at +2 kV, tt. The kit's junction model turns linear above
+       1.5 mA per instance, so a single steering instance drops 5.4 V at
+       1.33 A and CORE reaches 4.6 V.
+     - high
+     - Each steering device is 20 units with a drain of its own (m=20).
+     - Rows gate_peak and function. Design note "Steering junction limited by the kit's model".
+   * - C3
+     - leakage at ff_hot. The planned single BigFET leaks 4.3 uA at the width
+       that 1.33 A needs.
+     - high
+     - Two-high stack of 2600 um devices with 2 um fingers, five times less
+       leakage per um for 1.5 times the width.
+     - Row clamp_leakage. Design note "BigFET leakage at ff and 85 C".
