@@ -39,9 +39,9 @@ T {charges the hold capacitor within
 T {weak long release, with CH holds
 GATE past the 150 ns decay} 110 -125 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -300 0 0 {name=MP2
-w=4u
+w=12u
 l=0.26u
-ng=1
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -58,8 +58,8 @@ N 660 -270 660 -130 {lab=N2}
 N 660 -100 660 -70 {lab=VSS}
 N 660 -70 660 60 {lab=VSS}
 N 620 -300 620 -100 {lab=N1}
-T {off during a zap and faces the rail,
-so not minimum length} 750 -325 0 0 0.2 0.2 {layer=8}
+T {off during a zap and faces the rail, so not minimum
+length; wide enough to lift N2 at a 0.3 V rail on power-up} 750 -325 0 0 0.2 0.2 {layer=8}
 T {keeps N2 low while GATE fires} 750 -125 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MP3
 w=200u

@@ -25,11 +25,12 @@ Each figure below is the worst over the five corners (and the 8 mismatch samples
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
 | rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns edge | schematic |
-| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 2.389 V | ss_hot, +2 kV, 2 ns edge | schematic |
-| function_typ, +2 kV pad to VSS | at most 2.8 V | 2.138 V | tt, 2 ns edge | schematic |
-| hold, GATE above half the rail | at least 400 ns | beyond 2000 ns | every corner | schematic |
-| ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.279 mA | ff_hot, 8 samples | schematic |
-| clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.431 uA | ff_cold at 85 C | schematic |
+| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 2.403 V | ss_hot, +2 kV, 2 ns edge | schematic |
+| function_typ, +2 kV pad to VSS | at most 2.8 V | 2.149 V | tt, 2 ns edge | schematic |
+| function, +2 kV pad to VSS | at most 2.8 V | 2.403 V | ss_hot, 2 ns edge | schematic |
+| hold, GATE above half the rail | at least 400 ns | 1434 ns | ff_hot, 2 ns edge | schematic |
+| ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.032 mA | ff_hot, 8 samples | schematic |
+| clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.432 uA | ff_cold at 85 C | schematic |
 | pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 20.53 nA | ff_hot | schematic |
 | total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.032 uA | tt | schematic |
 | model_agreement | at most 10 % | not built | | model |
