@@ -101,10 +101,11 @@ severity, the fix and the test or run that covers it.
 2 Later findings
 ================
 
-The cases below came after the plan was fixed. The first was found by a second
-reading of the plan. The others were found by simulation of the first-cut
-schematic and changed the design inside its cells, not the ports of the
-architecture.
+The cases below came after the plan was fixed. C1 was found by a second reading
+of the plan. C2 and C3 were found by simulation of the first-cut schematic and
+changed the design inside its cells, not the ports of the architecture. C4 and
+C5 were found by an independent reading of those changes, with its own
+simulations of the schematic netlists, and are still open.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +141,26 @@ architecture.
      - Two-high stack of 2600 um devices with 2 um fingers, five times less
        leakage per um for 1.5 times the width.
      - Row clamp_leakage. Design note "BigFET leakage at ff and 85 C".
+   * - C4
+     - hbm_pad at +2 kV, ss_hot, 2 ns edge. The pad reaches 4.15 V (3.29 V at
+       ff_cold), so the steering NMOS, off with a 0.15 um channel, has 4.15 V
+       from drain to source and gate. That is above its 2.0 to 2.7 V
+       breakdown, and the models show only 0.4 mA. Even an ideal junction
+       leaves the pad near 2.9 V.
+     - high
+     - Open. A cascode with the upper gate on VDD, or a longer ballasted
+       device sized for snapback, must be weighed against the pad row and
+       the gate-tied topology of the specification.
+     - pad_peak in hbm_pad. Pending row steer_nmos_stress.
+   * - C5
+     - hbm_pad at +2 kV, ss_hot. The pad-to-rail drop is 0.82 V plus the
+       junction model's linear slope of 18.7 ohm per instance, so it follows
+       the number of netlisted units, not the drawn junction (80 units give
+       3.30 V at the pad, a near-zero junction still keeps CORE at 2.62 V).
+       A real series resistance above 0.62 ohm per path would take CORE past
+       2.8 V.
+     - medium
+     - Open. Model each unit as an ideal junction plus a series resistance
+       estimated from its diffusion, well and contacts, and state the largest
+       resistance that holds gate_peak.
+     - Pending row steer_series_resistance.
