@@ -19,6 +19,4 @@ x_bigfet    vdd_clamp vss_clamp gate      clamp_bigfet
 x_steer     pad vdd 0                     pad_steer
 x_secondary pad core gate 0               pad_secondary
 
-* on-chip decoupling (100 pF) and front-end gate on CORE
-x_decap     vdd 0 cap_cmim w=258.2u l=258.2u
-x_load      0 core 0 0 sg13_lv_nmos w=10u l=1u ng=1
+.include loads.spice

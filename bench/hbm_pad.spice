@@ -3,18 +3,13 @@
 
 .include $ROOT/bench/hbm_fixture.spice
 .include $ROOT/design/ain_esd.spice
+.include $ROOT/bench/loads.spice
 
 .param zap=2000 rise=2
 
 * tester and device
 x_zap   pad 0 hbm_source zap={zap} rise={rise}
 x_dut   pad core vdd 0 ain_esd
-
-* on-chip decoupling, 100 pF
-x_decap vdd 0 cap_cmim w=258.2u l=258.2u
-
-* front-end gate on CORE
-x_load  0 core 0 0 sg13_lv_nmos w=10u l=1u ng=1
 
 .control
 save v(pad) v(core) v(vdd) v(x_dut.gate)
