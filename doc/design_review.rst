@@ -125,8 +125,9 @@ simulations of the schematic netlists, and are still open.
      - The drain junction is sized apart from the channel. Each steering
        device has 90 um of ungated drain perimeter entered as ad and pd in
        the netlist, and 3 um (NMOS) or 16 um (PMOS) of channel.
-     - Bench junction with goals of at least 89 um on each device, tested by
-       tests/test_junction.py. Row pad_leakage.
+     - Own rows steer_nmos_perimeter and steer_pmos_perimeter (at least
+       89 um, bench junction, tested by tests/test_junction.py). Row
+       pad_leakage.
    * - C2
      - hbm_pad at +2 kV, tt. The kit's junction model turns linear above
        1.5 mA per instance, so a single steering instance drops 5.4 V at
