@@ -20,7 +20,7 @@ The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capaci
 
 ## 1 Results
 
-Each figure below is the worst over the five corners (and the 8 mismatch samples of the ramp) from `signoff sim signoff/ain_esd.toml BENCH --corner CORNER`, run on the schematic netlists. No layout is drawn yet, so no figure is extracted, and rail_peak stands on the pending list until it is.
+Each figure below is the worst over the five corners (and the 8 mismatch samples of the ramp) from `signoff run signoff/ain_esd.toml`, as `make check` runs it, on the schematic netlists. No layout is drawn yet, so no figure is extracted, and rail_peak stands on the pending list until it is.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ Each figure below is the worst over the five corners (and the 8 mismatch samples
 | total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.032 uA | tt | schematic |
 | model_agreement | at most 10 % | not built | | model |
 
-The worst pad peak at +2 kV is 4.14 V (ss_hot, hbm_pad), which is above the drain breakdown of the devices that face it. The kit's models show no breakdown, and the stress table is still pending.
+The worst pad peak at +2 kV is 4.14 V (ss_hot, hbm_pad, schematic), which is above the drain breakdown of the steering NMOS that faces it. The kit's models show no breakdown, and that finding, the stress table and the series resistance of the steering junctions stand on the pending list.
 
 ## 2 Use
 
