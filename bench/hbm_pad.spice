@@ -12,7 +12,7 @@ x_zap   pad 0 hbm_source zap={zap} rise={rise}
 x_dut   pad core vdd 0 ain_esd
 
 .control
-save v(pad) v(core) v(vdd) v(x_dut.gate)
+save v(pad) v(core) v(vdd)
 tran 0.1n 2u uic
 let core_magnitude = abs(v(core))
 let pad_magnitude = abs(v(pad))

@@ -13,7 +13,7 @@ r_electrode pad 0 1meg
 .probe i(x_bigfet,1)
 
 .control
-save v(vdd) v(gate) x_bigfet:vdd#branch
+save x_bigfet:vdd#branch
 tran 1n 20u uic
 let ibig_ma = x_bigfet:vdd#branch * 1000
 meas tran ibig_peak max ibig_ma
