@@ -12,7 +12,7 @@ CELLS     = clamp_trigger clamp_driver clamp_bigfet pad_steer pad_secondary
 XSCHEMRC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST   = build/netlist
 
-.PHONY: netlist sweep zap test signoff check clean
+.PHONY: netlist sweep crossings zap test signoff check clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -40,6 +40,13 @@ $(NETLIST)/%.spice: design/%.sch design/%.sym
 sweep:
 	mkdir -p doc/plots
 	python3 model/length_sweep.py
+
+# ----------------------------------------------------------------------------
+# Corner crossings, recorded in doc/
+# ----------------------------------------------------------------------------
+
+crossings: netlist
+	python3 bench/crossings.py
 
 # ----------------------------------------------------------------------------
 # Whole-IP zap, tests and sign-off
