@@ -12,7 +12,7 @@ CELLS     = clamp_trigger clamp_driver clamp_bigfet pad_steer pad_secondary
 XSCHEMRC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST   = build/netlist
 
-.PHONY: netlist sweep zap test signoff check clean
+.PHONY: netlist layout sweep zap test signoff check clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -32,6 +32,26 @@ $(NETLIST)/%.spice: design/%.sch design/%.sym
 	test -s $@
 	grep -q '^\.subckt $* ' $@
 	! grep -q 'sub!' $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+LAYOUT_CELLS   = clamp_trigger clamp_driver
+RESISTOR_CELLS = clamp_trigger
+MAGICRC        = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE    ?= python3
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# Magic stays at its prompt after a failed script, so stdin is closed and the
+# GDS is checked. Cells with poly resistors get their missing implant layers.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds build/mag
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+	$(if $(filter $*,$(RESISTOR_CELLS)),$(PYTHON_EXE) layout/resistor_layers.py $@)
 
 # ----------------------------------------------------------------------------
 # Length sweep, recorded in doc/
