@@ -105,7 +105,8 @@ The cases below came after the plan was fixed. C1 was found by a second reading
 of the plan. C2 and C3 were found by simulation of the first-cut schematic and
 changed the design inside its cells, not the ports of the architecture. C4 and
 C5 were found by an independent reading of those changes, with its own
-simulations of the schematic netlists, and are still open.
+simulations of the schematic netlists. R1 and R2 came from the review of the
+revised plan and closed C4 and C5 together.
 
 .. list-table::
    :header-rows: 1
@@ -149,10 +150,12 @@ simulations of the schematic netlists, and are still open.
        breakdown, and the models show only 0.4 mA. Even an ideal junction
        leaves the pad near 2.9 V.
      - high
-     - Open. A cascode with the upper gate on VDD, or a longer ballasted
-       device sized for snapback, must be weighed against the pad row and
-       the gate-tied topology of the specification.
-     - pad_peak in hbm_pad. Pending row steer_nmos_stress.
+     - Each steering NMOS unit is a two-high stack, upper gate on VDD and
+       0.5 um long, lower gate on VSS. The PMOS is 60 units of 0.3 um by
+       0.4 um. No device sees the whole pad, and the worst drain-source
+       voltage is 1.76 V (ss_hot).
+     - Own rows steer_oxide, steer_nmos_vds and steer_pmos_vds. Design note
+       "Steering NMOS beyond breakdown at +2 kV".
    * - C5
      - hbm_pad at +2 kV, ss_hot. The pad-to-rail drop is 0.82 V plus the
        junction model's linear slope of 18.7 ohm per instance, so it follows
@@ -161,7 +164,27 @@ simulations of the schematic netlists, and are still open.
        A real series resistance above 0.62 ohm per path would take CORE past
        2.8 V.
      - medium
-     - Open. Model each unit as an ideal junction plus a series resistance
-       estimated from its diffusion, well and contacts, and state the largest
-       resistance that holds gate_peak.
-     - Pending row steer_series_resistance.
+     - Each unit's drain junction is 16 slices on kit instances that carry no
+       channel current, in series with 9.3 ohm estimated from its contacts,
+       vias and metal. Every row holds up to 17 ohm per unit.
+     - tests/test_slices.py and the three steering rows. Design notes
+       "Steering figures set by the instance count" and "Steering series
+       resistance".
+   * - R1
+     - hbm_pad at +2 kV, ss_hot. The same drawn PMOS as 20 or 80 instances
+       gives 4.14 or 3.29 V at the pad, so the figures follow the netlist and
+       not the junction.
+     - high
+     - Drain junctions cut into slices until doubling them moves pad_peak by
+       less than 20 mV, and only then the series resistance added.
+     - tests/test_slices.py (16 and 32 slices, 3.2628 V at ss_hot).
+   * - R2
+     - hbm_pad at +2 kV with a two-high NMOS. The upper device sees the
+       PMOS drop plus its threshold, above the 2.0 V NMOS BVDSS, and a
+       2.8 V bound would pass it.
+     - medium
+     - Every steering device, on or off, held to 2.8 V gate-to-drain, 2.0 V
+       NMOS and 2.2 V PMOS drain-source, both polarities, every corner and
+       edge.
+     - Own rows steer_oxide, steer_nmos_vds and steer_pmos_vds, and row
+       pad_leakage.

@@ -10,3 +10,5 @@ The kit's MOS junction model (JUNCAP2 in PSP) turns its forward current linear a
 Each steering device is drawn as 20 units, each with a drain diffusion of its own (4.5 um of perimeter), and netlisted as one instance with m=20, so that each unit's junction is modelled as drawn. The pad then reached 3.55 V and CORE 1.93 V at +2 kV, and -1.87 V and -0.91 V at -2 kV (same bench, tt, schematic).
 
 Note that the model still has no series resistance of diffusion, contacts or metal, so the real drop at 1.33 A can be higher than simulated. The datasheet must say so.
+
+The m=20 units still left the figures on the model's linear slope. The slicing in the note "Steering figures set by the instance count" replaced it.
