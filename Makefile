@@ -8,11 +8,13 @@ PDK_ROOT ?= /opt/pdk
 PDK       = ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS     = clamp_trigger clamp_driver clamp_bigfet pad_steer pad_secondary
-XSCHEMRC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-NETLIST   = build/netlist
+CELLS        = clamp_trigger clamp_driver clamp_bigfet pad_steer pad_secondary
+LAYOUT_CELLS = clamp_bigfet
+XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+NETLIST      = build/netlist
 
-.PHONY: netlist sweep zap test signoff check clean
+.PHONY: netlist layout sweep zap test signoff check clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -32,6 +34,18 @@ $(NETLIST)/%.spice: design/%.sch design/%.sym
 	test -s $@
 	grep -q '^\.subckt $* ' $@
 	! grep -q 'sub!' $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# Each script writes build/mag/CELL.mag and build/gds/CELL.gds itself.
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds build/mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	test -s $@
 
 # ----------------------------------------------------------------------------
 # Length sweep, recorded in doc/
