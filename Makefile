@@ -47,6 +47,10 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	test -s $@
 
+# build/extracted/CELL.spice comes from `signoff extract CONFIG CELL`.
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@
+
 # ----------------------------------------------------------------------------
 # Length sweep, recorded in doc/
 # ----------------------------------------------------------------------------
