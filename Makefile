@@ -14,7 +14,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout sweep zap test signoff check clean
+.PHONY: netlist layout plots sweep zap test signoff check clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -50,6 +50,11 @@ build/gds/%.gds: layout/%.tcl
 # build/extracted/CELL.spice comes from `signoff extract CONFIG CELL`.
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	python3 layout/merge_fingers.py $< $@
+
+plots: doc/plots/clamp_bigfet_layout.png
+
+doc/plots/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$${PYTHON_EXE:-python3} layout/plot_layout.py $< $@
 
 # ----------------------------------------------------------------------------
 # Length sweep, recorded in doc/
