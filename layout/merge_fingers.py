@@ -6,8 +6,9 @@
 
 Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 
-Fingers merge when they share model, gate, bulk and the pair of source and
-drain nets, length, finger width and every other parameter. The merged
+The input holds one instance per finger, as Magic writes it. Fingers merge
+when they share model, gate, bulk and the pair of source and drain nets,
+length, finger width and every other parameter. The merged
 instance carries ng fingers, the summed width and the summed junction areas
 and perimeters, which the kit's wrapper hands unchanged to PSP when as is
 given. Capacitors, resistors and every other line are kept as written.
@@ -104,7 +105,7 @@ class Group:
                 target = SWAPPED.get(key, key) if swapped else key
                 self.sums[target] += value(params[key], where)
                 self.present.add(target)
-        self.fingers += int(value(params.get("ng", "1"), where))
+        self.fingers += 1
 
     def line(self):
         fields = [self.name, *self.nets, self.model]
@@ -123,11 +124,15 @@ def group_key(nets, model, params, where):
     if drain > source:
         drain, source = source, drain
     fingers = value(params.get("ng", "1"), where)
-    if fingers < 1 or fingers != int(fingers):
-        raise NetlistError(f"{where}: ng={params['ng']} is not a whole number of fingers")
+    if fingers != 1:
+        # signoff extract writes the cell's own netlist where a configuration
+        # sets extracted, which would feed a stale merge back into this script
+        raise NetlistError(f"{where}: ng={params['ng']}, but Magic writes one instance per finger, "
+                           "so this netlist is merged already; extract with a configuration "
+                           "that does not set extracted for the cell")
     if "m" in params and value(params["m"], where) != 1:
         raise NetlistError(f"{where}: m={params['m']} on an extracted finger is not handled")
-    finger_width = round(value(params["w"], where) / fingers * 1e12)
+    finger_width = round(value(params["w"], where) * 1e12)
     length = round(value(params["l"], where) * 1e12)
     rest = tuple(sorted((k, v) for k, v in params.items()
                         if k not in SUMMED and k not in ("ng", "m", "w", "l")))

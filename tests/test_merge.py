@@ -70,7 +70,7 @@ def test_net_length_and_finger_width_kept_apart():
     assert len(merged) == 4
     widths = sorted((params[4], params[5], params[6]) for params in merged)
     assert widths == [(2000000000000, "0.13u", 1), (2000000000000, "0.26u", 1),
-                      (4000000000000, "0.13u", 1), (6000000000000, "0.13u", 3)]
+                      (4000000000000, "0.13u", 1), (4000000000000, "0.13u", 2)]
 
 
 # ----------------------------------------------------------------------------
@@ -85,6 +85,7 @@ def test_net_length_and_finger_width_kept_apart():
     (".subckt a A B G VSS\nX0 A G B VSS sg13_lv_nmos w=2u l=0.13u\n", "no .ends"),
     (".subckt a A B G VSS\nX0 A G B VSS sg13_lv_nmos w=abc l=0.13u\n.ends\n", "not a number"),
     (".subckt a A B G VSS\nC0 A B\n.ends\n", "needs two nets"),
+    (".subckt a A B G VSS\nX0 A G B VSS sg13_lv_nmos w=4u l=0.13u ng=2\n.ends\n", "merged already"),
 ])
 def test_bad_netlist_fails(tmp_path, text, message):
     path = tmp_path / "bad.spice"
