@@ -22,6 +22,6 @@ The following table gives the estimate for each net, VSS in parentheses. Current
 | Metal3 bus | 3.6 um across, 80.5 um long, landed along its length | 4 mohm |
 | Total | | 83 (79) mohm |
 
-With the specification's maximum values (103 mohm/sq for Metal3, 20 ohm per via, 22 ohm per contact) the totals are 108 (103) mohm, and metal at 85 C adds about 20 % (3500 ppm/K). The route from the pad to the clamp is not part of this cell, and a Metal3 bus fed from one end only would add about 0.9 ohm, so the level above must land on the buses along their length.
+With the specification's maximum values (103 mohm/sq for Metal3, 20 ohm per via, 22 ohm per contact) the totals are 107 (103) mohm, and metal at 85 C adds about 20 % (3500 ppm/K). The route from the pad to the clamp is not part of this cell, and a Metal3 bus fed from one end only would add about 0.7 ohm, so the level above must land on the buses along their length.
 
 The specification gives only 11-year limits (section 2.15 Maximum Current Densities). At 1.33 A the stripes carry 41 mA/um (Metal3 limit 2 mA/um), each Via1 carries 1.0 mA (limit 0.4 mA), each contact 0.4 mA (limit 0.3 mA) and each Via2 0.36 mA (limit 0.4 mA). No pulse limit for 150 ns is given in the kit's documents.
