@@ -14,7 +14,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout plots sweep zap test signoff check clean
+.PHONY: netlist layout plots bus-check sweep zap test signoff check clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -50,6 +50,16 @@ build/gds/%.gds: layout/%.tcl
 # build/extracted/CELL.spice comes from `signoff extract CONFIG CELL`.
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	python3 layout/merge_fingers.py $< $@
+
+# Supply wiring resistance of one cell from an rc extraction. RC_CONFIG
+# names a configuration that sets parasitics = "rc" for BUS_CELL, which no
+# configuration of the project does, so the target stays out of CI.
+BUS_CELL ?= clamp_bigfet
+
+bus-check:
+	test -n "$(RC_CONFIG)"
+	signoff extract $(RC_CONFIG) $(BUS_CELL) --to build/rc
+	python3 layout/bus_resistance.py build/rc/$(BUS_CELL).spice VDD VSS
 
 plots: doc/plots/clamp_bigfet_layout.png
 

@@ -24,4 +24,14 @@ The following table gives the estimate for each net, VSS in parentheses. Current
 
 With the specification's maximum values (103 mohm/sq for Metal3, 20 ohm per via, 22 ohm per contact) the totals are 107 (103) mohm, and metal at 85 C adds about 20 % (3500 ppm/K). The route from the pad to the clamp is not part of this cell, and a Metal3 bus fed from one end only would add about 0.7 ohm, so the level above must land on the buses along their length.
 
+An rc extraction checks the sum of stripes, lines and cuts (`make bus-check RC_CONFIG=CONFIG`, where CONFIG lists clamp_bigfet with parasitics = "rc"). Magic places each port at a single node on its bus, so a copy of the layout with 60 um tall buses was extracted as well, in which the bus adds little. The following table compares the results for 1 A spread evenly over the finger terminals.
+
+| Layout | VDD | VSS |
+|---|---|---|
+| Estimate above, without the bus | 79 mohm | 75 mohm |
+| rc extraction, 60 um buses | 88 mohm | 86 mohm |
+| rc extraction, drawn 3.6 um buses fed at one point | 179 mohm | 172 mohm |
+
+The first two agree within about 10 %, and the rest of the extracted figure is the spreading into the single port node. The drawn buses fed at one point would leave less than 0.05 ohm per net of the 0.22 ohm at which rail_peak fails.
+
 The specification gives only 11-year limits (section 2.15 Maximum Current Densities). At 1.33 A the stripes carry 41 mA/um (Metal3 limit 2 mA/um), each Via1 carries 1.0 mA (limit 0.4 mA), each contact 0.4 mA (limit 0.3 mA) and each Via2 0.36 mA (limit 0.4 mA). No pulse limit for 150 ns is given in the kit's documents.
