@@ -6,17 +6,18 @@
 
 Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 
-The input holds one instance per finger, as Magic writes it. Fingers merge
-when they share model, gate, bulk and the pair of source and drain nets,
-length, finger width and every other parameter. The merged
-instance carries ng fingers, the summed width and the summed junction areas
-and perimeters, which the kit's wrapper hands unchanged to PSP when as is
-given. Capacitors, resistors and every other line are kept as written.
+The input holds one instance per finger, as Magic writes it. Fingers that are
+the same device in parallel (model, gate, bulk, the pair of source and drain
+nets with their own junction area and perimeter, width, length and every other
+parameter) become one instance with m set to their count. Source and drain may
+be swapped between fingers, since PSP is symmetric. Capacitors, resistors and
+every other line are kept as written.
 
-Note that JUNCAP2 limits forward junction current per instance (imax), so a
-merged junction that is forward-biased by amperes reads differently from the
-fingers. The merge is exact while junctions stay reverse-biased or below
-1.5 mA per finger.
+The kit's sg13_lv_nmos and sg13_lv_pmos scale the outer fringe capacitance
+(cfrw) by 1/ng, so summing fingers into one instance with ng would drop the
+fringe of all fingers but one. PSP multiplies every current and charge by m,
+which keeps the merge exact, and the kit's mismatch sigma scales with
+1/sqrt(m w l) as it would for one device of the summed width.
 """
 
 import re
@@ -24,8 +25,7 @@ import sys
 from pathlib import Path
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_[np]mos$")
-SUMMED = ("w", "ad", "as", "pd", "ps")
-SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+SIDES = {"d": ("ad", "pd"), "s": ("as", "ps")}
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
@@ -43,8 +43,7 @@ def value(text, where):
     match = NUMBER.match(text.lower())
     if not match:
         raise NetlistError(f"{where}: '{text}' is not a number")
-    number = float(match.group(1))
-    return number * SUFFIX.get(match.group(2), 1.0)
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
 def joined_lines(text, source):
@@ -62,19 +61,16 @@ def joined_lines(text, source):
 def parse_mos(tokens, where):
     """Return (nets, model, params) of a MOS instance, or None for another subcircuit."""
     positional = [t for t in tokens[1:] if "=" not in t]
-    named = [t for t in tokens[1:] if "=" in t]
     if not positional:
         raise NetlistError(f"{where}: instance {tokens[0]} has no nets or model")
     model = positional[-1]
     if not MOS_MODEL.match(model):
         return None
-    if len(positional) != 5:
+    if len(positional) != 5 or tokens.index(model) != 5:
         raise NetlistError(f"{where}: {model} instance {tokens[0]} has "
-                           f"{len(positional) - 1} nets, expected 4 (d g s b)")
-    if tokens.index(model) != 5:
-        raise NetlistError(f"{where}: parameters before the model in {tokens[0]}")
+                           f"{len(positional) - 1} nets, expected 4 (d g s b) before the parameters")
     params = {}
-    for item in named:
+    for item in tokens[6:]:
         key, _, text = item.partition("=")
         if not key or not text:
             raise NetlistError(f"{where}: '{item}' is not a key=value parameter")
@@ -82,6 +78,14 @@ def parse_mos(tokens, where):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{where}: {tokens[0]} has no {key}")
+    if value(params.get("ng", "1"), where) != 1:
+        # signoff extract writes the cell's own netlist where a configuration
+        # sets extracted, which would feed a merged netlist back into this script
+        raise NetlistError(f"{where}: ng={params['ng']}, but Magic writes one instance per finger, "
+                           "so this netlist is merged already; extract with a configuration "
+                           "that does not set extracted for the cell")
+    if value(params.get("m", "1"), where) != 1:
+        raise NetlistError(f"{where}: m={params['m']}, so this netlist is merged already")
     return positional[:4], model, params
 
 
@@ -89,54 +93,21 @@ def parse_mos(tokens, where):
 # Merge
 # ----------------------------------------------------------------------------
 
-class Group:
-    def __init__(self, name, nets, model, params):
-        self.name = name
-        self.nets = nets
-        self.model = model
-        self.fingers = 0
-        self.sums = dict.fromkeys(SUMMED, 0.0)
-        self.present = set()
-        self.other = {k: v for k, v in params.items() if k not in SUMMED and k not in ("ng", "m")}
-
-    def add(self, params, swapped, where):
-        for key in SUMMED:
-            if key in params:
-                target = SWAPPED.get(key, key) if swapped else key
-                self.sums[target] += value(params[key], where)
-                self.present.add(target)
-        self.fingers += 1
-
-    def line(self):
-        fields = [self.name, *self.nets, self.model]
-        for key in ("ad", "pd", "as", "ps"):
-            if key in self.present:
-                fields.append(f"{key}={self.sums[key]:.6g}")
-        fields.append(f"w={self.sums['w']:.6g}")
-        fields.append(f"l={self.other['l']}")
-        fields.append(f"ng={self.fingers}")
-        fields += [f"{k}={v}" for k, v in self.other.items() if k != "l"]
-        return " ".join(fields)
-
-
-def group_key(nets, model, params, where):
+def device_key(nets, model, params, where):
+    """Same key for the same device, whichever side is called the drain."""
     drain, gate, source, bulk = nets
-    if drain > source:
-        drain, source = source, drain
-    fingers = value(params.get("ng", "1"), where)
-    if fingers != 1:
-        # signoff extract writes the cell's own netlist where a configuration
-        # sets extracted, which would feed a stale merge back into this script
-        raise NetlistError(f"{where}: ng={params['ng']}, but Magic writes one instance per finger, "
-                           "so this netlist is merged already; extract with a configuration "
-                           "that does not set extracted for the cell")
-    if "m" in params and value(params["m"], where) != 1:
-        raise NetlistError(f"{where}: m={params['m']} on an extracted finger is not handled")
-    finger_width = round(value(params["w"], where) * 1e12)
-    length = round(value(params["l"], where) * 1e12)
-    rest = tuple(sorted((k, v) for k, v in params.items()
-                        if k not in SUMMED and k not in ("ng", "m", "w", "l")))
-    return model, drain, gate, source, bulk, length, finger_width, rest
+
+    def side(net, letter):
+        area, perimeter = SIDES[letter]
+        return (net,
+                round(value(params[area], where) * 1e24) if area in params else None,
+                round(value(params[perimeter], where) * 1e12) if perimeter in params else None)
+
+    sides = tuple(sorted([side(drain, "d"), side(source, "s")], key=repr))
+    sizes = tuple(round(value(params[key], where) * 1e12) for key in ("w", "l"))
+    rest = tuple(sorted((key, text) for key, text in params.items()
+                        if key not in ("ad", "pd", "as", "ps", "w", "l", "ng", "m")))
+    return model, gate, bulk, sides, sizes, rest
 
 
 def merge(text, source="netlist"):
@@ -152,6 +123,7 @@ def merge(text, source="netlist"):
         where = f"{source}:{number}"
         stripped = line.strip()
         lowered = stripped.lower()
+
         if lowered.startswith(".subckt"):
             if inside:
                 raise NetlistError(f"{where}: .subckt inside a .subckt")
@@ -163,44 +135,33 @@ def merge(text, source="netlist"):
         if lowered.startswith(".ends"):
             if not inside:
                 raise NetlistError(f"{where}: .ends with no .subckt")
-            output.extend(("group", g) for g in groups.values())
+            output += [f"{first} m={count}" for first, count in groups.values()]
             inside = False
             output.append(line)
             continue
         if not stripped or stripped.startswith("*") or not inside:
             output.append(line)
             continue
+
         tokens = stripped.split()
         if lowered[0] in "cr":
             if len(tokens) < 4:
                 raise NetlistError(f"{where}: {tokens[0]} needs two nets and a value")
             value(tokens[3].partition("=")[2] or tokens[3], where)
-        if lowered[0] != "x":
-            output.append(line)
-            continue
-
-        parsed = parse_mos(tokens, where)
+        parsed = parse_mos(tokens, where) if lowered[0] == "x" else None
         if parsed is None:
             output.append(line)
             continue
-        nets, model, params = parsed
-        key = group_key(nets, model, params, where)
-        if key not in groups:
-            groups[key] = Group(tokens[0], nets, model, params)
-        groups[key].add(params, nets[0] != groups[key].nets[0], where)
+
+        key = device_key(*parsed, where)
+        first, count = groups.get(key, (stripped, 0))
+        groups[key] = (first, count + 1)
 
     if inside:
         raise NetlistError(f"{source}: .subckt with no .ends")
     if subckts == 0:
         raise NetlistError(f"{source}: no .subckt found")
-
-    text_out = []
-    for item in output:
-        if isinstance(item, tuple):
-            text_out.append(item[1].line())
-        else:
-            text_out.append(item)
-    return "\n".join(text_out) + "\n"
+    return "\n".join(output) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -213,14 +174,14 @@ def main(argv):
         return 2
     source, target = Path(argv[1]), Path(argv[2])
     try:
-        merged = merge(source.read_text(), str(source))
+        text = source.read_text()
+        merged = merge(text, str(source))
     except (NetlistError, OSError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    header = f"* merged from {source} by layout/merge_fingers.py\n"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(header + merged)
-    before = sum(1 for line in source.read_text().splitlines() if line[:1] in "Xx")
+    target.write_text(f"* merged from {source} by layout/merge_fingers.py\n" + merged)
+    before = sum(1 for line in text.splitlines() if line[:1] in "Xx")
     after = sum(1 for line in merged.splitlines() if line[:1] in "Xx")
     print(f"{target}: {before} instances merged into {after}")
     return 0

@@ -15,7 +15,7 @@ CASES = ROOT / "tests/cases"
 
 
 def devices(text):
-    """Merged devices keyed by name-free content, each side with its own junction."""
+    """Merged devices by content, each side with its own junction, names and order left out."""
     found = []
     for line in text.splitlines():
         if not line.startswith("X"):
@@ -23,9 +23,8 @@ def devices(text):
         fields = line.split()
         drain, gate, source, bulk, model = fields[1:6]
         params = dict(item.split("=") for item in fields[6:])
-        number = lambda key: round(merge_fingers.value(params[key], line) * 1e18)
-        sides = frozenset([(drain, number("ad"), number("pd")), (source, number("as"), number("ps"))])
-        found.append((model, gate, bulk, sides, number("w"), params["l"], int(params["ng"])))
+        sides = frozenset([(drain, params["ad"], params["pd"]), (source, params["as"], params["ps"])])
+        found.append((model, gate, bulk, sides, params["w"], params["l"], int(params["m"])))
     return sorted(found, key=repr)
 
 
@@ -33,20 +32,22 @@ def capacitors(text):
     return sorted(line for line in text.splitlines() if line.startswith("C"))
 
 
+def stack_device(top, junction, count):
+    return ("sg13_lv_nmos", "GATE", "VSS", frozenset([top + junction, ("mid", "0.38p", "2.38u")]),
+            "2u", "0.13u", count)
+
+
 # ----------------------------------------------------------------------------
 # Known result
 # ----------------------------------------------------------------------------
 
-def test_stack_merges_to_two_devices():
+def test_stack_merges_to_three_devices():
     merged = merge_fingers.merge((CASES / "merge_fingers.spice").read_text())
-    upper = ("sg13_lv_nmos", "GATE", "VSS",
-             frozenset([("VDD", 2220000, 8220000000000), ("mid", 760000, 4760000000000)]),
-             4000000000000, "0.13u", 2)
-    lower = ("sg13_lv_nmos", "GATE", "VSS",
-             frozenset([("mid", 760000, 4760000000000), ("VSS", 760000, 4760000000000)]),
-             4000000000000, "0.13u", 2)
-    assert devices(merged) == sorted([upper, lower], key=repr)
-    assert "pre_layout=0" in merged
+    expected = [stack_device(("VDD",), ("0.96p", "2.96u"), 2),
+                stack_device(("VSS",), ("0.38p", "2.38u"), 2),
+                stack_device(("VDD",), ("1.26p", "5.26u"), 1)]
+    assert devices(merged) == sorted(expected, key=repr)
+    assert merged.count("pre_layout=0") == 3
 
 
 def test_order_does_not_matter():
@@ -65,12 +66,12 @@ def test_capacitors_kept():
 # Devices that must stay apart
 # ----------------------------------------------------------------------------
 
-def test_net_length_and_finger_width_kept_apart():
+def test_net_length_width_and_junction_kept_apart():
     merged = devices(merge_fingers.merge((CASES / "merge_distinct.spice").read_text()))
-    assert len(merged) == 4
-    widths = sorted((params[4], params[5], params[6]) for params in merged)
-    assert widths == [(2000000000000, "0.13u", 1), (2000000000000, "0.26u", 1),
-                      (4000000000000, "0.13u", 1), (4000000000000, "0.13u", 2)]
+    assert len(merged) == 5
+    assert sorted(device[6] for device in merged) == [1, 1, 1, 1, 2]
+    assert sorted((device[4], device[5]) for device in merged if device[6] == 1) == [
+        ("2u", "0.13u"), ("2u", "0.13u"), ("2u", "0.26u"), ("4u", "0.13u")]
 
 
 # ----------------------------------------------------------------------------
@@ -86,6 +87,7 @@ def test_net_length_and_finger_width_kept_apart():
     (".subckt a A B G VSS\nX0 A G B VSS sg13_lv_nmos w=abc l=0.13u\n.ends\n", "not a number"),
     (".subckt a A B G VSS\nC0 A B\n.ends\n", "needs two nets"),
     (".subckt a A B G VSS\nX0 A G B VSS sg13_lv_nmos w=4u l=0.13u ng=2\n.ends\n", "merged already"),
+    (".subckt a A B G VSS\nX0 A G B VSS sg13_lv_nmos w=2u l=0.13u m=2\n.ends\n", "merged already"),
 ])
 def test_bad_netlist_fails(tmp_path, text, message):
     path = tmp_path / "bad.spice"
