@@ -3,25 +3,28 @@
 # ============================================================================
 # Each row repeats VDD g1 MID g2 VSS g2 MID g1 along one active strip, so
 # every MID diffusion sits between an upper (MB1) and a lower (MB2) finger.
-# The 650 periods are spread over the rows, the longer rows at the bottom.
-# Rows and periods can be set from the environment to draw a test array.
 
 # ----------------------------------------------------------------------------
 # Sizes (um)
 # ----------------------------------------------------------------------------
 
+# The environment can override these to draw a small test array
 set cell    [expr {[info exists env(BIGFET_CELL)]    ? $env(BIGFET_CELL)    : "clamp_bigfet"}]
 set rows    [expr {[info exists env(BIGFET_ROWS)]    ? $env(BIGFET_ROWS)    : 23}]
 set periods [expr {[info exists env(BIGFET_PERIODS)] ? $env(BIGFET_PERIODS) : 650}]
-set tie_every 8
+set tie_every   8
 
 set finger      2.00
 set length      0.13
 set cut         0.16
 set gate_space  0.11
+
+# VDD drain contacts keep this distance to the gate as ballast. The drain
+# is salicided, so the added resistance is small.
 set ballast     0.40
 set row_pitch   2.96
 set tie_pitch   3.56
+set tie_offset  2.62
 set ring_width  0.60
 set bus_width   3.00
 set stripe_gap  0.30
@@ -78,7 +81,7 @@ set y 0.0
 for {set r 0} {$r < $rows} {incr r} {
     lappend row_y $y
     if {($r + 1) % $tie_every == 0 && $r + 1 < $rows} {
-        lappend tie_y [expr {$y + 2.62}]
+        lappend tie_y [expr {$y + $tie_offset}]
         set y [expr {$y + $tie_pitch}]
     } else {
         set y [expr {$y + $row_pitch}]
