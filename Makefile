@@ -47,7 +47,12 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	test -s $@
 
-# build/extracted/CELL.spice comes from `signoff extract CONFIG CELL`.
+# Magic's netlist comes from signoff, with a configuration that does not set
+# extracted for the cell, so make only reports a missing or stale one.
+build/extracted/%.spice: build/gds/%.gds
+	@echo "make: $@ is missing or older than $<; run signoff extract CONFIG $*" >&2
+	@exit 1
+
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	python3 layout/merge_fingers.py $< $@
 
