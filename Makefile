@@ -8,12 +8,14 @@ PDK_ROOT ?= /opt/pdk
 PDK       = ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS     = clamp_trigger clamp_driver clamp_bigfet pad_steer pad_secondary
-XSCHEMRC  = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-NETLIST   = build/netlist
+CELLS        = clamp_trigger clamp_driver clamp_bigfet pad_steer pad_secondary
+XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+NETLIST      = build/netlist
 
-.PHONY: netlist layout sweep crossings zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep crossings zap test signoff check clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -37,21 +39,58 @@ $(NETLIST)/%.spice: design/%.sch design/%.sym
 # Layout
 # ----------------------------------------------------------------------------
 
-LAYOUT_CELLS   = clamp_trigger clamp_driver
+LAYOUT_CELLS   = clamp_trigger clamp_driver clamp_bigfet
 RESISTOR_CELLS = clamp_trigger
-MAGICRC        = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MERGED_CELLS   = clamp_bigfet
 PYTHON_EXE    ?= python3
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # Magic stays at its prompt after a failed script, so stdin is closed and the
-# GDS is checked. Cells with poly resistors get their missing implant layers.
+# GDS is checked. Each script writes build/mag/CELL.mag and the GDS itself.
+# Cells with poly resistors get their missing implant layers.
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds build/mag
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 	$(if $(filter $*,$(RESISTOR_CELLS)),$(PYTHON_EXE) layout/resistor_layers.py $@)
+
+# ----------------------------------------------------------------------------
+# Extracted netlists with merged fingers
+# ----------------------------------------------------------------------------
+
+extracted: $(MERGED_CELLS:%=build/merged/%.spice)
+
+# signoff extract writes a cell's configured extracted netlist in place of
+# Magic's, so the setting is emptied here to get Magic's own netlist.
+build/extracted/%.spice: build/gds/%.gds $(NETLIST)/%.spice
+	rm -f $@
+	signoff extract -D $*_merged= signoff/clamp_core.toml $*
+	test -s $@
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py $< $@
+
+# ----------------------------------------------------------------------------
+# Bus resistance against an rc extraction, recorded outside CI
+# ----------------------------------------------------------------------------
+
+BUS_CELL ?= clamp_bigfet
+
+bus-check: build/gds/$(BUS_CELL).gds $(NETLIST)/$(BUS_CELL).spice
+	signoff extract layout/bus_rc.toml $(BUS_CELL) --to build/rc
+	python3 layout/bus_resistance.py build/rc/$(BUS_CELL).spice VDD VSS
+
+# ----------------------------------------------------------------------------
+# Layout plots
+# ----------------------------------------------------------------------------
+
+plots: $(LAYOUT_CELLS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ----------------------------------------------------------------------------
 # Length sweep, recorded in doc/
