@@ -104,7 +104,7 @@ sweep:
 # Corner crossings, recorded in doc/
 # ----------------------------------------------------------------------------
 
-crossings: netlist
+crossings: netlist layout extracted
 	python3 bench/crossings.py
 
 # ----------------------------------------------------------------------------
@@ -117,8 +117,11 @@ zap: netlist
 test: netlist
 	python3 -m pytest -q tests
 
-signoff: netlist
-	signoff run signoff/ain_esd.toml
+CONFIGS = signoff/ain_esd.toml signoff/clamp_core.toml
+
+# Every configuration runs even when an earlier one fails.
+signoff: netlist layout extracted
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
