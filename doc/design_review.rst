@@ -105,8 +105,9 @@ The cases below came after the plan was fixed. C1 was found by a second reading
 of the plan. C2 and C3 were found by simulation of the first-cut schematic and
 changed the design inside its cells, not the ports of the architecture. C4 and
 C5 were found by an independent reading of those changes, with its own
-simulations of the schematic netlists. R1 and R2 came from the review of the
-revised plan and closed C4 and C5 together.
+simulations of the schematic netlists. R1 to R4 came from the review of the
+revised plan, and R1 and R2 closed C4 and C5 together. C6 to C9 were found
+while the core was drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +189,55 @@ revised plan and closed C4 and C5 together.
        edge.
      - Own rows steer_oxide, steer_nmos_vds and steer_pmos_vds, and row
        pad_leakage.
+   * - R3
+     - hbm_pad at +2 kV, 2 ns, ss_hot. A wider BigFET lowers the rail but
+       moves none of the steering figures, which are measured from VDD, and
+       its larger gate slows GATE, which the secondary shares.
+     - medium
+     - The BigFET keeps its width. The steering rows are met by the PMOS
+       drop and the two-high NMOS (C4).
+     - Rows gate_peak and function at rise 2 and 10 ns, every corner.
+   * - R4
+     - hbm_vdd at ss_hot, 2 ns. Each ohm of bus resistance costs about 2.6 V
+       on each net, so two 0.1 ohm resistors cost 0.26 V and rail_peak fails
+       past about 0.22 ohm per net. A capacitance-only extraction shows no
+       bus resistance.
+     - low
+     - The drawn BigFET buses are estimated at 83 (VDD) and 79 (VSS) mohm
+       and carried by the 0.1 ohm bus resistors of rail_clamp.spice. An rc
+       extraction of a copy with tall buses gave 88 and 86 mohm.
+     - ``make bus-check`` (recorded in design note "Bus resistance of the
+       drawn BigFET"), rows rail_peak and core_rail_peak.
+   * - C6
+     - hbm_vdd at tt on the drawn BigFET. Magic extracts 2600 fingers, and
+       one run takes 786 s of CPU against 4.2 s on the schematic. Summing the
+       fingers into one instance with ng loses the fringe capacitance of all
+       but one finger (the kit sets it per instance as 2e-16/ng).
+     - medium
+     - Parallel fingers that are the same device are merged into one
+       instance with m, which PSP scales exactly. Three instances run in
+       5.6 s and give the same rail peak and gate delay as the 2600.
+     - tests/test_merge.py, lvs and pex of the merged netlist in
+       clamp_core. Design note "Run time of the extracted BigFET".
+   * - C7
+     - lvs of the drawn BigFET. The MID strap ended one column short, so
+       the last stack of each row had its own middle net.
+     - medium
+     - The strap runs to the last MID column.
+     - lvs, and the planted fault bigfet_open_strap in clamp_core.
+   * - C8
+     - rail_peak with the drawn BigFET fed at one point. The drawn Metal3
+       buses extract 179 (VDD) and 172 (VSS) mohm when fed at a single node,
+       within 0.05 ohm of the 0.22 ohm at which rail_peak fails.
+     - medium
+     - None in the cell. The level above must land on the buses along their
+       length, as rail_clamp.spice states beside the bus resistors.
+     - ``make bus-check``. To be held by the pad-ring layout, which is not
+       part of this IP.
+   * - C9
+     - 1.33 A for 150 ns in the drawn BigFET. The stripes carry 41 mA/um and
+       each Via1 1.0 mA, against 11-year limits of 2 mA/um and 0.4 mA. The
+       kit's documents give no limit for a 150 ns pulse.
+     - low
+     - None. The figures are listed as a limit the kit does not state.
+     - No run. Design note "Bus resistance of the drawn BigFET".

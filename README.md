@@ -2,7 +2,9 @@
 
 ain_esd is the ESD protection of one analog input pad and its 1.2 V supply domain on IHP SG13G2, built from sg13_lv transistors and the kit's passives. It serves a wearable biopotential front end whose analog domain is power-gated many times a second, so the rail clamp must stay off through every wake-up and the pad must leak little.
 
-The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage inverter chain with a slow-release hold node drives the gate, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS and NMOS steer the current into the rails through their drain junctions and channels. Behind the pad, a 1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
+The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage inverter chain with a slow-release hold node drives the gate, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS units to VDD and two-high NMOS units to VSS (upper gate on VDD) steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage. Behind the pad, a 1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
+
+The trigger, driver and BigFET are drawn in Magic and pass DRC and LVS. Every rail clamp figure below is simulated on their extracted netlists, while the pad cells are simulated from their schematics with estimated series resistance.
 
 ```
  VDD ──┬──────────────┬───────────────┬────────────────────────┐
@@ -20,22 +22,28 @@ The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capaci
 
 ## 1 Results
 
-Each figure below is the worst over the five corners (and the 8 mismatch samples of the ramp) from `signoff run signoff/ain_esd.toml`, as `make check` runs it, on the schematic netlists. No layout is drawn yet, so no figure is extracted, and rail_peak stands on the pending list until it is.
+Each figure below is the worst over the five corners, both edges (2 and 10 ns) and both signs where the row has them, and the 8 mismatch samples of the ramp. They come from `signoff run signoff/ain_esd.toml` and `signoff run signoff/clamp_core.toml`, as `make check` runs them. In the first configuration the trigger, driver and BigFET are extracted (capacitance only, with the estimated bus resistance of rail_clamp.spice) and the pad cells are schematic, so signoff reports its rows as met on the schematic. The second holds the extracted core alone.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns edge | schematic |
-| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 2.403 V | ss_hot, +2 kV, 2 ns edge | schematic |
-| function_typ, +2 kV pad to VSS | at most 2.8 V | 2.149 V | tt, 2 ns edge | schematic |
-| function, +2 kV pad to VSS | at most 2.8 V | 2.403 V | ss_hot, 2 ns edge | schematic |
-| hold, GATE above half the rail | at least 400 ns | 1434 ns | ff_hot, 2 ns edge | schematic |
-| ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.032 mA | ff_hot, 8 samples | schematic |
-| clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.432 uA | ff_cold at 85 C | schematic |
-| pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 20.53 nA | ff_hot | schematic |
-| total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.032 uA | tt | schematic |
+| rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns edge | extracted core, schematic pad |
+| core_rail_peak, 2 kV into the clamp alone | at most 2.4 V | 2.084 V | ss_hot, 2 ns edge | extracted |
+| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 2.135 V | ss_hot, +2 kV, 2 ns edge | extracted core, schematic pad |
+| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.989 V | tt, 2 ns edge | extracted core, schematic pad |
+| function, +2 kV pad to VSS | at most 2.8 V | 2.135 V | ss_hot, 2 ns edge | extracted core, schematic pad |
+| hold, GATE above half the rail | at least 400 ns | 2000 ns (whole window) | every corner | extracted core, schematic pad |
+| ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.035 mA | ff_hot, sample 3 | extracted core, schematic pad |
+| clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.423 uA | ff_cold at 85 C | extracted core |
+| pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 26.05 nA | ff_hot | schematic |
+| total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.030 uA | tt | extracted core, schematic pad |
+| steer_oxide, steering gate to drain | at most 2.8 V | 1.764 V | ss_hot, +2 kV, 2 ns edge | schematic |
+| steer_nmos_vds, steering NMOS | at most 2.0 V | 1.764 V | ss_hot, +2 kV, 2 ns edge | schematic |
+| steer_pmos_vds, steering PMOS | at most 2.2 V | 1.688 V | ff_cold, -2 kV, 2 ns edge | schematic |
 | model_agreement | at most 10 % | not built | | model |
 
-The worst pad peak at +2 kV is 4.14 V (ss_hot, hbm_pad, schematic), which is above the drain breakdown of the steering NMOS that faces it. The kit's models show no breakdown, and that finding, the stress table and the series resistance of the steering junctions stand on the pending list.
+The three steering rows are the project's own. They hold every steering device to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The pad still peaks at 3.26 V at +2 kV (ss_hot), shared by the stacked devices. The steering series resistance is an estimate of 9.3 ohm per unit from contacts, vias and metal (design note "Steering series resistance"), and every row holds up to 17 ohm per unit.
+
+The drawn cells take 1553 um2 (trigger), 3547 um2 (driver) and 6244 um2 (BigFET), as signoff reports them. The core was also run outside CI at four corner crossings (`make crossings`, doc/crossings.csv).
 
 ## 2 Use
 
@@ -47,7 +55,16 @@ The tests and the whole sign-off, as CI runs them:
 
     make check
 
-`make check` builds the five leaf netlists from the xschem schematics, runs the short tests under tests/, and then runs `signoff run signoff/ain_esd.toml`. `make sweep` records the length sweeps that sized the BigFET and the pad devices (doc/length_sweep.csv, doc/bigfet_options.csv and doc/plots/length_sweep.png).
+`make check` builds the five leaf netlists from the xschem schematics, draws the three core cells with Magic, extracts the BigFET and merges its parallel fingers, runs the short tests under tests/, and then runs `signoff run` on signoff/ain_esd.toml and signoff/clamp_core.toml.
+
+The following targets record results outside CI.
+
+| Target | Records |
+|---|---|
+| `make sweep` | length sweeps that sized the BigFET and the pad devices (doc/length_sweep.csv, doc/bigfet_options.csv, doc/plots/length_sweep.png) |
+| `make crossings` | the shortest bench of each block at four corner crossings outside the locked set (doc/crossings.csv) |
+| `make bus-check` | supply wiring resistance of the drawn BigFET from an rc extraction, against the estimate in rail_clamp.spice |
+| `make plots` | PNG views of the drawn cells (doc/plots/*_layout.png) |
 
 ## 3 Tools
 
@@ -58,7 +75,9 @@ The project needs these tools on the path:
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 | simulation, with the kit's OSDI models |
 | xschem | netlists of the leaf cells |
-| python3 with numpy, matplotlib and pytest | measurements, sweeps and tests (requirements.txt) |
+| Magic | layout of the core cells, with the kit's device generators |
+| Netgen and KLayout | LVS and DRC, run by signoff |
+| python3 with numpy, matplotlib, pytest and klayout | measurements, sweeps, layout steps and tests (requirements.txt) |
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on signoff/pending, which lists every row, cell and planted fault not yet built or met, with its reason.
 
@@ -69,8 +88,9 @@ The tree follows the flow from schematic to sign-off.
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells and the SPICE levels rail_clamp.spice and ain_esd.spice |
-| bench/ | ngspice benches, the HBM fixture and the measurement scripts |
+| bench/ | ngspice benches, the HBM fixture, the measurement scripts and the crossings |
+| layout/ | one Magic Tcl script per drawn cell, the finger merge and the layout steps |
 | model/ | length sweeps and kit helpers |
-| signoff/ | configuration, the copy of the locked limits, pending |
-| tests/ | short tests, with their inputs in tests/cases |
+| signoff/ | configurations, the copies of the locked limits, pending |
+| tests/ | short tests, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | design review table, design notes, sweep tables and plots |
