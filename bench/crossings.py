@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import kit
 
 CONFIG  = "bench/crossings.toml"
-LIMITS  = ROOT / "signoff/ain_esd.limits.toml"
+LIMITS  = [ROOT / "signoff/ain_esd.limits.toml", ROOT / "signoff/ain_esd.toml"]
 RESULTS = ROOT / "doc/crossings.csv"
 RUNS    = ROOT / "build/signoff"
 
@@ -31,11 +31,12 @@ BENCHES = {
 # ----------------------------------------------------------------------------
 
 def row_limits():
-    """Map BENCH.FIGURE to the specification's binding rows that judge it."""
+    """Map BENCH.FIGURE to the binding rows, locked and own, that judge it."""
     limits = {}
-    for row in tomllib.loads(LIMITS.read_text())["spec"]:
-        if not row.get("stretch"):
-            limits.setdefault(row["figure"], []).append(row)
+    for path in LIMITS:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if not row.get("stretch"):
+                limits.setdefault(row["figure"], []).append(row)
     return limits
 
 

@@ -43,7 +43,7 @@ Each figure below is the worst over the five corners, both edges (2 and 10 ns) a
 
 The three steering rows are the project's own. They hold every steering device to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The pad still peaks at 3.26 V at +2 kV (ss_hot), shared by the stacked devices. The steering series resistance is an estimate of 9.3 ohm per unit from contacts, vias and metal (design note "Steering series resistance"), and every row holds up to 17 ohm per unit.
 
-The drawn cells take 1553 um2 (trigger), 3547 um2 (driver) and 6244 um2 (BigFET), as signoff reports them. The core was also run outside CI at four corner crossings (`make crossings`, doc/crossings.csv).
+The drawn cells take 1553 um2 (trigger), 3547 um2 (driver) and 6244 um2 (BigFET), as signoff reports them. The shortest bench of each block was also run once outside CI at four corner crossings that the locked corners leave out (`make crossings`, doc/crossings.csv, extracted core and schematic pad): slow and cold with the shortest trigger constant, fast and hot at 1.08 V with the longest, and each process against the opposite passives. No figure passed a row's limit there. The lowest hold was 623 ns (ff, -20 C, res and cap bcs), and the highest ramp current 0.199 mA (ff, 85 C, 1.08 V, res and cap wcs), six times the worst of the locked corners.
 
 ## 2 Use
 
