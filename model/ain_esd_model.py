@@ -1,0 +1,183 @@
+# ============================================================================
+# ain_esd_model.py   rail clamp, electrode and isolation model
+# ============================================================================
+import dataclasses
+import math
+
+import numpy
+from scipy import integrate, optimize
+
+BOLTZMANN     = 1.380649e-23
+CELSIUS       = 273.15
+ELECTRODE_OHM = 1e6
+NOISE_BAND_HZ = (0.5, 150.0)
+
+# The peak falls inside the first tens of ns, so the step is held short there
+FINE_WINDOW = 100e-9
+FINE_STEP   = 0.02e-9
+WINDOW      = 2e-6
+
+
+class ModelError(Exception):
+    pass
+
+# ----------------------------------------------------------------------------
+# HBM network
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class HbmNetwork:
+    zap:         float
+    rise_ns:     float
+    capacitance: float = 100e-12
+    resistance:  float = 1500.0
+    stray:       float = 5e-12
+
+    @property
+    def inductance(self):
+        """L/R sets the edge, stretched by 1 + 0.03 rise as the fixture's inductor is."""
+        return self.rise_ns * 1e-9 * self.resistance / 2.2 * (1 + 0.03 * self.rise_ns)
+
+# ----------------------------------------------------------------------------
+# Rail clamp
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class BigFet:
+    """I = K (V - Vth)^alpha with the gate at the drain, in saturation below it."""
+    k:     float
+    vth:   float
+    alpha: float
+
+    def current(self, drain, gate=None):
+        drive = drain if gate is None else min(gate, drain)
+        return self.k * max(drive - self.vth, 0.0) ** self.alpha
+
+
+@dataclasses.dataclass(frozen=True)
+class TurnOn:
+    """GATE over the clamp's rail, from a driver run on a fast edge.
+
+    The driver switches a fixed delay after the rail passes its working level,
+    so the fraction follows the rail voltage up to that level and the time
+    since it passed afterwards.
+    """
+    level:   float
+    rising:  tuple
+    delayed: tuple
+
+    def fraction(self, rail, since=None):
+        if since is None:
+            return min(float(numpy.interp(rail, *self.rising)), 1.0)
+        return min(float(numpy.interp(since, *self.delayed)), 1.0)
+
+
+ALWAYS_ON = TurnOn(0.0, ((0.0,), (1.0,)), ((0.0,), (1.0,)))
+
+
+@dataclasses.dataclass(frozen=True)
+class RailClamp:
+    bigfet:      BigFet
+    bus_ohm:     float
+    capacitance: float
+    turn_on:     TurnOn = ALWAYS_ON
+
+    def current(self, rail, since=math.inf):
+        """Clamp current at a rail voltage, solving for the drop on the buses."""
+        fraction = self.turn_on.fraction(rail, since)
+
+        def through(drain):
+            return self.bigfet.current(drain, fraction * drain)
+
+        if rail <= 0 or through(rail) == 0:
+            return 0.0
+        if self.bus_ohm == 0:
+            return through(rail)
+        drain = optimize.brentq(lambda drain: drain + self.bus_ohm * through(drain) - rail, 0.0, rail, xtol=1e-9)
+        return through(drain)
+
+# ----------------------------------------------------------------------------
+# Rail charge balance
+# ----------------------------------------------------------------------------
+
+def rail_waveform(network, clamp, window=WINDOW):
+    """Integrate the HBM network into the rail, C dV/dt = I_HBM - I_BigFET."""
+    rail_capacitance = network.stray + clamp.capacitance
+    crossed = [None]
+
+    def derivatives(time, state):
+        charge, current, rail = state
+        since = None if crossed[0] is None else time - crossed[0]
+        return [
+            -current / network.capacitance,
+            (charge - network.resistance * current - rail) / network.inductance,
+            (current - clamp.current(rail, since)) / rail_capacitance,
+        ]
+
+    def working_level(time, state):
+        return state[2] - clamp.turn_on.level
+    working_level.terminal, working_level.direction = True, 1
+
+    if clamp.turn_on.level <= 0:
+        crossed[0] = 0.0
+    times, rails, state, start = [], [], [network.zap, 0.0, 0.0], 0.0
+    for stop, step in ((min(FINE_WINDOW, window), FINE_STEP), (window, numpy.inf)):
+        while start < stop:
+            solution = integrate.solve_ivp(derivatives, (start, stop), state, method="Radau", max_step=step,
+                                           rtol=1e-7, atol=[1e-4, 1e-7, 1e-7],
+                                           events=None if crossed[0] is not None else working_level)
+            if solution.status < 0:
+                raise ModelError(f"rail integration failed at {network.zap:g} V, rise {network.rise_ns:g} ns: {solution.message}")
+            times.append(solution.t)
+            rails.append(solution.y[2])
+            state, start = solution.y[:, -1], solution.t[-1]
+            if solution.status == 1:
+                crossed[0] = start
+    return numpy.concatenate(times), numpy.concatenate(rails)
+
+
+def peak_rail(network, clamp, window=WINDOW):
+    return float(numpy.max(rail_waveform(network, clamp, window)[1]))
+
+
+def peak_curve(clamp, zaps, rise_ns):
+    return [peak_rail(HbmNetwork(zap, rise_ns), clamp) for zap in zaps]
+
+# ----------------------------------------------------------------------------
+# Power-law fit of the BigFET
+# ----------------------------------------------------------------------------
+
+def fit_power_law(volts, amperes):
+    """Fit K, Vth and alpha to pulsed I-V points, least squares on log I."""
+    volts, amperes = numpy.asarray(volts, float), numpy.asarray(amperes, float)
+    if volts.size < 4 or volts.size != amperes.size:
+        raise ModelError(f"the fit needs at least 4 matching I-V points, got {volts.size} and {amperes.size}")
+    if not (numpy.all(numpy.isfinite(volts)) and numpy.all(amperes > 0)):
+        raise ModelError("I-V points must be finite with positive current")
+    if numpy.any(numpy.diff(volts) <= 0):
+        raise ModelError("I-V voltages must rise with current")
+
+    def line(vth):
+        slope, offset = numpy.polyfit(numpy.log(volts - vth), numpy.log(amperes), 1)
+        residual = numpy.log(amperes) - (offset + slope * numpy.log(volts - vth))
+        return slope, offset, float(numpy.sqrt(numpy.mean(residual ** 2)))
+
+    top = volts[0] - 1e-4
+    result = optimize.minimize_scalar(lambda vth: line(vth)[2], bounds=(top - 3.0, top), method="bounded",
+                                      options={"xatol": 1e-7})
+    alpha, offset, error = line(result.x)
+    return BigFet(math.exp(offset), float(result.x), float(alpha)), error
+
+# ----------------------------------------------------------------------------
+# Electrode error and isolation noise
+# ----------------------------------------------------------------------------
+
+def electrode_error(pad_current, electrode_ohm=ELECTRODE_OHM):
+    """Offset that the net pad current leaves across the electrode."""
+    return abs(pad_current) * electrode_ohm
+
+
+def thermal_noise(resistance, temperature_c, band=NOISE_BAND_HZ):
+    """RMS thermal noise, sqrt(4kTR (f2 - f1))."""
+    low, high = band
+    return math.sqrt(4 * BOLTZMANN * (temperature_c + CELSIUS) * resistance * (high - low))

@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py   model parameters, figures and transistor agreement
+# ============================================================================
+"""Fit the rail model from block runs at one corner and compare it with the transistors.
+
+Runs under signoff as a command bench, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST
+and SIGNOFF_DIR. Every simulation is made here, at the corner given.
+"""
+import argparse
+import csv
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+import ain_esd_model as model
+import measure
+
+# pulsed I-V of the BigFET over the currents of 0.5 to 4 kV (0.667 A/kV)
+PULSE_AMPERES = [0.3 + 0.2 * step for step in range(13)]
+PULSE_WIDTH   = 20.0
+PULSE_EDGE    = 2.0
+PULSE_GAP     = 5.0
+
+# driver runs on rail edges, the fast one at the rail's rate at 2 kV and 2 ns
+EDGE_TOP      = 1.8
+FAST_EDGE     = 0.5
+SLOW_EDGE     = 2.0
+EDGE_WINDOW   = 20.0
+TURNED_ON     = 0.9
+
+RAIL_BIAS     = 1.0
+LEAKAGE_VDD   = 1.32
+LEAKAGE_TEMP  = 85.0
+NOISE_POINTS  = 300
+
+ZAPS          = [500, 2000, 4000]
+CURVE_ZAPS    = [500, 1000, 1500, 2000, 2500, 3000, 3500, 4000]
+RISES         = [2, 10]
+
+# ngspice's own thermal noise of rppd must agree with 4kTR this closely
+NOISE_AGREEMENT = 0.05
+
+
+class BenchError(Exception):
+    pass
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+ERROR = re.compile(r"(?im)^\s*(error\b|.*\bmeas\w*.*failed|.*timestep too small|.*simulation\(s\) aborted)")
+FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\b")
+
+
+class Simulator:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = pathlib.Path(folder), pathlib.Path(header), pathlib.Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+
+    def run(self, name, title, body, expect):
+        """Run one deck in the bench folder and return the figures it prints."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"* {title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0 or ERROR.search(log):
+            raise BenchError(f"{name}: ngspice failed, see {name}.log: {ERROR.search(log)[0].strip() if ERROR.search(log) else result.returncode}")
+        values = {match[1].lower(): float(match[2]) for match in FIGURE.finditer(result.stdout)}
+        missing = [figure for figure in expect if figure not in values]
+        if missing:
+            raise BenchError(f"{name}: ngspice printed no {', '.join(missing)}, see {name}.log")
+        return values
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def bigfet_iv(simulator):
+    """Drain voltage at the end of each current pulse, gate tied to drain."""
+    points, probes, time = ["0 0"], [], 0.0
+    for amperes in PULSE_AMPERES:
+        start = time + PULSE_GAP
+        flat = start + PULSE_EDGE
+        end = flat + PULSE_WIDTH
+        points += [f"{start:g}n 0", f"{flat:g}n {amperes:g}", f"{end:g}n {amperes:g}", f"{end + PULSE_EDGE:g}n 0"]
+        probes.append(end - 1.0)
+        time = end + PULSE_EDGE
+    measures = "\n".join(f"meas tran drain_{index} find v(drain) at={moment:g}n" for index, moment in enumerate(probes))
+    body = f"""
+x_bigfet drain 0 drain clamp_bigfet
+i_pulse  0 drain pwl({' '.join(points)})
+.control
+tran 0.05n {time + PULSE_GAP:g}n
+{measures}
+.endc"""
+    values = simulator.run("bigfet_iv", "BigFET pulsed I-V, gate at the drain", body,
+                           [f"drain_{index}" for index in range(len(probes))])
+    return [values[f"drain_{index}"] for index in range(len(probes))], list(PULSE_AMPERES)
+
+
+def edge_run(simulator, name, edge_ns):
+    """GATE over VDD of the trigger, driver and BigFET on one rail edge."""
+    body = f"""
+v_rail   vdd 0 pwl(0 0 {edge_ns:g}n {EDGE_TOP:g} {10 * EDGE_WINDOW:g}n {EDGE_TOP:g})
+x_trigger vdd 0 trig      clamp_trigger
+x_driver  vdd 0 trig gate clamp_driver
+x_bigfet  vdd 0 gate      clamp_bigfet
+.control
+tran 0.01n {EDGE_WINDOW:g}n
+meas tran gate_end find v(gate) at={EDGE_WINDOW:g}n
+wrdata {name}.txt v(vdd) v(gate)
+.endc"""
+    simulator.run(name, f"clamp turn-on, rail edge of {edge_ns:g} ns", body, ["gate_end"])
+    time, (rail, gate) = measure.read_record(simulator.folder / f"{name}.txt", 2)
+    fraction = gate / numpy.maximum(rail, 1e-3)
+    on = measure.first_rise(time, numpy.where(rail > 0.1 * EDGE_TOP, fraction, 0.0), TURNED_ON)
+    if on is None:
+        raise BenchError(f"{name}: GATE never reached {TURNED_ON:g} of the rail")
+    return time, rail, fraction, on
+
+
+def turn_on(simulator):
+    """Working level of the driver and its turn-on, from a fast and a slow edge."""
+    fast_time, fast_rail, fast_fraction, fast_on = edge_run(simulator, "turn_on_fast", FAST_EDGE)
+    slow_on = edge_run(simulator, "turn_on_slow", SLOW_EDGE)[3]
+
+    # both edges turn GATE on the same delay after the rail passes the level
+    level = (slow_on - fast_on) / ((SLOW_EDGE - FAST_EDGE) * 1e-9 / EDGE_TOP)
+    if not 0 < level < EDGE_TOP:
+        raise BenchError(f"turn_on: working level {level:.3g} V lies outside the edge")
+    crossed = level / EDGE_TOP * FAST_EDGE * 1e-9
+    before = fast_time < crossed
+    return model.TurnOn(level, (fast_rail[before], fast_fraction[before]),
+                        (fast_time[~before] - crossed, fast_fraction[~before]))
+
+
+def rail_capacitance(simulator):
+    """Rail capacitance at 100 MHz, the IP and its decoupling, the clamp off."""
+    body = f"""
+.include {ROOT}/design/ain_esd.spice
+.include {ROOT}/bench/loads.spice
+v_rail vdd 0 dc {RAIL_BIAS:g} ac 1
+x_dut  pad core vdd 0 ain_esd
+.control
+ac lin 1 100meg 100meg
+let c_rail = -imag(i(v_rail)) / (2 * pi * frequency)
+print c_rail
+.endc"""
+    return simulator.run("rail_capacitance", "rail capacitance", body, ["c_rail"])["c_rail"]
+
+
+PAD_CELL = f"""
+v_supply vdd 0 dc {{supply}}
+v_pad    pad 0 dc {{pad}} ac 1
+v_gate   gate 0 dc 0
+x_steer     pad vdd 0        pad_steer
+x_secondary pad core gate 0  pad_secondary
+x_load      0 core 0 0 sg13_lv_nmos w=10u l=1u ng=1"""
+
+
+def pad_leakage(simulator):
+    """Net pad current at 1.32 V and 85 C, pad at mid-supply, GATE held low."""
+    body = PAD_CELL.format(supply=LEAKAGE_VDD, pad=LEAKAGE_VDD / 2) + f"""
+.temp {LEAKAGE_TEMP:g}
+.control
+op
+let i_pad_net = -i(v_pad)
+print i_pad_net
+.endc"""
+    return simulator.run("pad_leakage", "pad leakage", body, ["i_pad_net"])["i_pad_net"]
+
+
+def isolation(simulator, supply):
+    """Noise at CORE from 0.5 to 150 Hz, the isolation resistor and rppd alone."""
+    low, high = model.NOISE_BAND_HZ
+    body = PAD_CELL.format(supply=supply, pad=supply / 2) + f"""
+x_alone end_a end_b 0 rppd w=2u l=8u m=1 b=0
+v_alone end_a 0 dc 0 ac 1
+r_open  end_b 0 1e15
+.control
+tf v(core) v_pad
+let r_core = output_impedance_at_v(core)
+print r_core
+tf v(end_b) v_alone
+let r_alone = output_impedance_at_v(end_b)
+print r_alone
+noise v(core) v_pad lin {NOISE_POINTS} {low:g} {high:g}
+let noise_core = onoise_total
+print noise_core
+noise v(end_b) v_alone lin {NOISE_POINTS} {low:g} {high:g}
+let noise_alone = onoise_total
+print noise_alone
+.endc"""
+    return simulator.run("isolation", "isolation resistor noise", body, ["r_core", "r_alone", "noise_core", "noise_alone"])
+
+
+def transistor_peak(simulator, zap, rise):
+    """Peak rail of the hbm_vdd bench itself, on this run's netlist."""
+    deck = (ROOT / "bench" / "hbm_vdd.spice").read_text()
+    deck = deck.replace("$ROOT", str(ROOT))
+    deck, count = re.subn(r"(?m)^\.param zap=\S+ rise=\S+$", f".param zap={zap} rise={rise}", deck)
+    if count != 1:
+        raise BenchError("bench/hbm_vdd.spice has no single '.param zap=... rise=...' line")
+    deck = re.sub(r"(?im)^wrdata .*$", "", deck)
+    deck = re.sub(r"(?im)^\s*\.end\s*$", "", deck)
+    deck = "\n".join(line for line in deck.splitlines()[1:])
+    name = f"hbm_vdd_{zap}_rise_{rise}"
+    return simulator.run(name, f"hbm_vdd at {zap} V, rise {rise} ns", deck, ["vdd_peak"])["vdd_peak"]
+
+# ----------------------------------------------------------------------------
+# Bus resistance
+# ----------------------------------------------------------------------------
+
+def bus_resistance(path=ROOT / "design" / "rail_clamp.spice"):
+    """Sum of the VDD and VSS bus resistors of the rail clamp level."""
+    text = pathlib.Path(path).read_text()
+    values = {}
+    for name in ("rvdd_bus", "rvss_bus"):
+        found = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+([\d.]+(?:e[-+]?\d+)?)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"{path}: expected one plain {name} resistor, found {len(found)}")
+        values[name] = float(found[0])
+    return sum(values.values())
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--curve", action="store_true",
+                        help="also write the 0.5 to 4 kV curve and transistor points at both edges")
+    options = parser.parse_args()
+
+    try:
+        environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp")}
+    except KeyError as missing:
+        print(f"model_bench.py: {missing.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
+        return 2
+
+    try:
+        simulator = Simulator(environment["dir"], environment["header"], environment["netlist"])
+        supply, temperature = float(environment["vdd"]), float(environment["temp"])
+
+        # parameters
+        volts, amperes = bigfet_iv(simulator)
+        bigfet, fit_error = model.fit_power_law(volts, amperes)
+        clamp = model.RailClamp(bigfet, bus_resistance(), rail_capacitance(simulator), turn_on(simulator))
+
+        # model peaks
+        peaks = {(zap, rise): model.peak_rail(model.HbmNetwork(zap, rise), clamp) for zap in ZAPS for rise in RISES}
+
+        # transistors at 2 kV, the worse edge compared
+        transistor = {(2000, rise): transistor_peak(simulator, 2000, rise) for rise in RISES}
+        worse = max(RISES, key=lambda rise: transistor[(2000, rise)])
+        spot_rises = RISES if options.curve else [worse]
+        for zap in (500, 4000):
+            for rise in spot_rises:
+                transistor[(zap, rise)] = transistor_peak(simulator, zap, rise)
+
+        # electrode and isolation
+        electrode = model.electrode_error(pad_leakage(simulator))
+        noise = isolation(simulator, supply)
+        alone = model.thermal_noise(noise["r_alone"], temperature)
+        if abs(noise["noise_alone"] / alone - 1) > NOISE_AGREEMENT:
+            raise BenchError(f"rppd alone gives {noise['noise_alone'] * 1e9:.2f} nV against 4kTR {alone * 1e9:.2f} nV, "
+                             "so ngspice does not model its thermal noise")
+        thermal_core = model.thermal_noise(noise["r_core"], temperature)
+    except (BenchError, model.ModelError, measure.MeasureError) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+
+    def agreement(zap, rise):
+        return abs(peaks[(zap, rise)] - transistor[(zap, rise)]) / transistor[(zap, rise)] * 100
+
+    figures = {
+        "agreement_pct":            agreement(2000, worse),
+        "rail_peak_4kv":            max(peaks[(4000, rise)] for rise in RISES),
+        "electrode_error_mv":       electrode * 1e3,
+        "isolation_noise_nv":       noise["noise_core"] * 1e9,
+        "isolation_4ktr_nv":        thermal_core * 1e9,
+        "rail_peak_model_2kv":      peaks[(2000, worse)],
+        "rail_peak_transistor_2kv": transistor[(2000, worse)],
+        "worse_rise_ns":            worse,
+        "agreement_0p5kv_pct":      agreement(500, worse),
+        "agreement_4kv_pct":        agreement(4000, worse),
+        "rail_peak_model_0p5kv":    peaks[(500, worse)],
+        "rail_peak_transistor_0p5kv": transistor[(500, worse)],
+        "rail_peak_model_4kv":      peaks[(4000, worse)],
+        "rail_peak_transistor_4kv": transistor[(4000, worse)],
+        "bigfet_k":                 bigfet.k,
+        "bigfet_vth":               bigfet.vth,
+        "bigfet_alpha":             bigfet.alpha,
+        "bigfet_fit_error_pct":     fit_error * 100,
+        "bus_ohm":                  clamp.bus_ohm,
+        "rail_capacitance_pf":      clamp.capacitance * 1e12,
+        "isolation_ohm":            noise["r_core"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    if options.curve:
+        with open(pathlib.Path(environment["dir"]) / "rail_peak_curve.csv", "w", newline="") as file:
+            writer = csv.writer(file)
+            writer.writerow(["view", "rise_ns", "zap_v", "rail_peak_v"])
+            for rise in RISES:
+                for zap, peak in zip(CURVE_ZAPS, model.peak_curve(clamp, CURVE_ZAPS, rise)):
+                    writer.writerow(["model", rise, zap, f"{peak:.4f}"])
+                for zap in ZAPS:
+                    writer.writerow(["extracted", rise, zap, f"{transistor[(zap, rise)]:.4f}"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
