@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep crossings zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep crossings stress zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -106,6 +106,13 @@ sweep:
 
 crossings: netlist layout extracted
 	python3 bench/crossings.py
+
+# ----------------------------------------------------------------------------
+# Device stress table, recorded in doc/
+# ----------------------------------------------------------------------------
+
+stress: netlist
+	python3 bench/stress.py
 
 # ----------------------------------------------------------------------------
 # Whole-IP zap, tests and sign-off
