@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep crossings stress zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep crossings stress curves zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -113,6 +113,17 @@ crossings: netlist layout extracted
 
 stress: netlist
 	python3 bench/stress.py
+
+# ----------------------------------------------------------------------------
+# Peak rail curve of the model with transistor points, recorded in doc/
+# ----------------------------------------------------------------------------
+
+CURVE_CORNERS = tt,ss_hot
+
+curves: netlist layout extracted
+	MODEL_CURVE=1 signoff sim signoff/ain_esd.toml model --corner $(CURVE_CORNERS) --out build/curves -j 2
+	python3 model/plot_curves.py build/curves doc/rail_peak_curve.csv doc/plots/rail_peak_curve.png \
+	  --corners $(CURVE_CORNERS)
 
 # ----------------------------------------------------------------------------
 # Whole-IP zap, tests and sign-off

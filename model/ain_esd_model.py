@@ -56,23 +56,23 @@ class BigFet:
 
 @dataclasses.dataclass(frozen=True)
 class TurnOn:
-    """GATE over the clamp's rail, from a driver run on a fast edge.
+    """GATE over the clamp's rail while the driver switches.
 
-    The driver switches a fixed delay after the rail passes its working level,
-    so the fraction follows the rail voltage up to that level and the time
-    since it passed afterwards.
+    The driver's delay grows fast as the rail falls, so its progress is
+    integrated as dp/dt = 1 / delay(V), and GATE follows a step run's shape
+    in p (p = 1 where GATE reaches 0.9 of the rail).
     """
-    level:   float
-    rising:  tuple
-    delayed: tuple
+    rate:  tuple
+    shape: tuple
 
-    def fraction(self, rail, since=None):
-        if since is None:
-            return min(float(numpy.interp(rail, *self.rising)), 1.0)
-        return min(float(numpy.interp(since, *self.delayed)), 1.0)
+    def progress_rate(self, rail):
+        return float(numpy.interp(rail, *self.rate))
+
+    def fraction(self, progress):
+        return min(float(numpy.interp(progress, *self.shape)), 1.0)
 
 
-ALWAYS_ON = TurnOn(0.0, ((0.0,), (1.0,)), ((0.0,), (1.0,)))
+ALWAYS_ON = TurnOn(((0.0,), (0.0,)), ((0.0,), (1.0,)))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -82,9 +82,9 @@ class RailClamp:
     capacitance: float
     turn_on:     TurnOn = ALWAYS_ON
 
-    def current(self, rail, since=math.inf):
+    def current(self, rail, progress=math.inf):
         """Clamp current at a rail voltage, solving for the drop on the buses."""
-        fraction = self.turn_on.fraction(rail, since)
+        fraction = self.turn_on.fraction(progress)
 
         def through(drain):
             return self.bigfet.current(drain, fraction * drain)
@@ -103,36 +103,27 @@ class RailClamp:
 def rail_waveform(network, clamp, window=WINDOW):
     """Integrate the HBM network into the rail, C dV/dt = I_HBM - I_BigFET."""
     rail_capacitance = network.stray + clamp.capacitance
-    crossed = [None]
 
     def derivatives(time, state):
-        charge, current, rail = state
-        since = None if crossed[0] is None else time - crossed[0]
+        charge, current, rail, progress = state
         return [
             -current / network.capacitance,
             (charge - network.resistance * current - rail) / network.inductance,
-            (current - clamp.current(rail, since)) / rail_capacitance,
+            (current - clamp.current(rail, progress)) / rail_capacitance,
+            clamp.turn_on.progress_rate(rail),
         ]
 
-    def working_level(time, state):
-        return state[2] - clamp.turn_on.level
-    working_level.terminal, working_level.direction = True, 1
-
-    if clamp.turn_on.level <= 0:
-        crossed[0] = 0.0
-    times, rails, state, start = [], [], [network.zap, 0.0, 0.0], 0.0
+    times, rails, state, start = [], [], [network.zap, 0.0, 0.0, 0.0], 0.0
     for stop, step in ((min(FINE_WINDOW, window), FINE_STEP), (window, numpy.inf)):
-        while start < stop:
-            solution = integrate.solve_ivp(derivatives, (start, stop), state, method="Radau", max_step=step,
-                                           rtol=1e-7, atol=[1e-4, 1e-7, 1e-7],
-                                           events=None if crossed[0] is not None else working_level)
-            if solution.status < 0:
-                raise ModelError(f"rail integration failed at {network.zap:g} V, rise {network.rise_ns:g} ns: {solution.message}")
-            times.append(solution.t)
-            rails.append(solution.y[2])
-            state, start = solution.y[:, -1], solution.t[-1]
-            if solution.status == 1:
-                crossed[0] = start
+        if stop <= start:
+            continue
+        solution = integrate.solve_ivp(derivatives, (start, stop), state, method="Radau", max_step=step,
+                                       rtol=1e-7, atol=[1e-4, 1e-7, 1e-7, 1e-6])
+        if not solution.success:
+            raise ModelError(f"rail integration failed at {network.zap:g} V, rise {network.rise_ns:g} ns: {solution.message}")
+        times.append(solution.t)
+        rails.append(solution.y[2])
+        state, start = solution.y[:, -1], stop
     return numpy.concatenate(times), numpy.concatenate(rails)
 
 

@@ -29,11 +29,11 @@ PULSE_WIDTH   = 20.0
 PULSE_EDGE    = 2.0
 PULSE_GAP     = 5.0
 
-# driver runs on rail edges, the fast one at the rail's rate at 2 kV and 2 ns
-EDGE_TOP      = 1.8
-FAST_EDGE     = 0.5
-SLOW_EDGE     = 2.0
-EDGE_WINDOW   = 20.0
+# driver runs on rail steps; GATE's shape is taken from the 1.8 V step
+STEP_LEVELS   = [0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 1.8, 2.4]
+SHAPE_LEVEL   = 1.8
+STEP_EDGE     = 0.1
+STEP_WINDOW   = 30.0
 TURNED_ON     = 0.9
 
 RAIL_BIAS     = 1.0
@@ -109,40 +109,38 @@ tran 0.05n {time + PULSE_GAP:g}n
     return [values[f"drain_{index}"] for index in range(len(probes))], list(PULSE_AMPERES)
 
 
-def edge_run(simulator, name, edge_ns):
-    """GATE over VDD of the trigger, driver and BigFET on one rail edge."""
-    body = f"""
-v_rail   vdd 0 pwl(0 0 {edge_ns:g}n {EDGE_TOP:g} {10 * EDGE_WINDOW:g}n {EDGE_TOP:g})
-x_trigger vdd 0 trig      clamp_trigger
-x_driver  vdd 0 trig gate clamp_driver
-x_bigfet  vdd 0 gate      clamp_bigfet
-.control
-tran 0.01n {EDGE_WINDOW:g}n
-meas tran gate_end find v(gate) at={EDGE_WINDOW:g}n
-wrdata {name}.txt v(vdd) v(gate)
-.endc"""
-    simulator.run(name, f"clamp turn-on, rail edge of {edge_ns:g} ns", body, ["gate_end"])
-    time, (rail, gate) = measure.read_record(simulator.folder / f"{name}.txt", 2)
-    fraction = gate / numpy.maximum(rail, 1e-3)
-    on = measure.first_rise(time, numpy.where(rail > 0.1 * EDGE_TOP, fraction, 0.0), TURNED_ON)
-    if on is None:
-        raise BenchError(f"{name}: GATE never reached {TURNED_ON:g} of the rail")
-    return time, rail, fraction, on
-
-
 def turn_on(simulator):
-    """Working level of the driver and its turn-on, from a fast and a slow edge."""
-    fast_time, fast_rail, fast_fraction, fast_on = edge_run(simulator, "turn_on_fast", FAST_EDGE)
-    slow_on = edge_run(simulator, "turn_on_slow", SLOW_EDGE)[3]
+    """Driver delay against rail voltage, and GATE's shape, from rail steps."""
+    copies = []
+    for index, level in enumerate(STEP_LEVELS):
+        copies.append(f"""
+v_rail{index}    vdd{index} 0 pwl(0 0 {STEP_EDGE:g}n {level:g})
+x_trigger{index} vdd{index} 0 trig{index}              clamp_trigger
+x_driver{index}  vdd{index} 0 trig{index} gate{index}  clamp_driver
+x_bigfet{index}  vdd{index} 0 gate{index}              clamp_bigfet""")
+    vectors = " ".join(f"v(vdd{index}) v(gate{index})" for index in range(len(STEP_LEVELS)))
+    body = "\n".join(copies) + f"""
+.control
+tran 0.01n {STEP_WINDOW:g}n
+meas tran gate_end find v(gate0) at={STEP_WINDOW:g}n
+wrdata turn_on.txt {vectors}
+.endc"""
+    simulator.run("turn_on", "clamp turn-on on rail steps", body, ["gate_end"])
+    time, vectors = measure.read_record(simulator.folder / "turn_on.txt", 2 * len(STEP_LEVELS))
 
-    # both edges turn GATE on the same delay after the rail passes the level
-    level = (slow_on - fast_on) / ((SLOW_EDGE - FAST_EDGE) * 1e-9 / EDGE_TOP)
-    if not 0 < level < EDGE_TOP:
-        raise BenchError(f"turn_on: working level {level:.3g} V lies outside the edge")
-    crossed = level / EDGE_TOP * FAST_EDGE * 1e-9
-    before = fast_time < crossed
-    return model.TurnOn(level, (fast_rail[before], fast_fraction[before]),
-                        (fast_time[~before] - crossed, fast_fraction[~before]))
+    rates, shape = [], None
+    for level, rail, gate in zip(STEP_LEVELS, vectors[0::2], vectors[1::2]):
+        fraction = gate / numpy.maximum(rail, 1e-3)
+        settled = time > STEP_EDGE * 1e-9
+        on = measure.first_rise(time[settled], fraction[settled], TURNED_ON)
+        rates.append(0.0 if on is None else 1.0 / on)
+        if level == SHAPE_LEVEL:
+            if on is None:
+                raise BenchError(f"turn_on: GATE never reached {TURNED_ON:g} of a {level:g} V rail")
+            shape = (time / on, fraction)
+    if sum(rate > 0 for rate in rates) < 4:
+        raise BenchError(f"turn_on: GATE reached {TURNED_ON:g} of the rail at only {sum(rate > 0 for rate in rates)} steps")
+    return model.TurnOn(([0.0, *STEP_LEVELS], [0.0, *rates]), shape)
 
 
 def rail_capacitance(simulator):

@@ -33,12 +33,12 @@ def main():
     parser.add_argument("runs", type=pathlib.Path, help="signoff sim --out folder of the model bench")
     parser.add_argument("table", type=pathlib.Path)
     parser.add_argument("plot", type=pathlib.Path)
-    parser.add_argument("--corner", action="append", required=True)
+    parser.add_argument("--corners", required=True, help="corners with commas between them")
     options = parser.parse_args()
 
     curves = {}
     try:
-        for corner in options.corner:
+        for corner in options.corners.split(","):
             curves[corner] = read_curve(options.runs / "spec" / "model" / corner / "rail_peak_curve.csv")
     except (OSError, ValueError) as error:
         print(f"plot_curves.py: {error}", file=sys.stderr)

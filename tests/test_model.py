@@ -72,7 +72,7 @@ def test_bus_resistance_adds_to_on_resistance():
 
 
 def test_half_gate_doubles_on_resistance():
-    half = model.TurnOn(0.0, ((0.0,), (0.5,)), ((0.0,), (0.5,)))
+    half = model.TurnOn(((0.0,), (0.0,)), ((0.0,), (0.5,)))
     expected = rc_peak(2000.0, 1500.0, 100e-12, 100e-12, 2.0)
     assert model.peak_rail(network(), linear_clamp(1.0, turn_on=half), window=400e-9) == pytest.approx(expected, rel=2e-3)
 
@@ -83,18 +83,19 @@ def test_peak_scales_with_zap():
     assert high / low == pytest.approx(4.0, rel=2e-3)
 
 
-def test_turn_on_follows_rail_then_delay():
-    turn_on = model.TurnOn(1.0, ((0.0, 1.0), (0.6, 0.5)), ((0.0, 1e-9), (0.5, 1.0)))
-    assert turn_on.fraction(0.5) == pytest.approx(0.55)
-    assert turn_on.fraction(0.5, since=0.5e-9) == pytest.approx(0.75)
-    assert turn_on.fraction(2.0, since=5e-9) == 1.0
+def test_turn_on_progress_and_shape():
+    turn_on = model.TurnOn(((0.0, 1.0, 2.0), (0.0, 1e9, 2e9)), ((0.0, 1.0), (0.5, 0.9)))
+    assert turn_on.progress_rate(1.5) == pytest.approx(1.5e9)
+    assert turn_on.progress_rate(3.0) == pytest.approx(2e9)
+    assert turn_on.fraction(0.5) == pytest.approx(0.7)
+    assert turn_on.fraction(3.0) == pytest.approx(0.9)
 
 
 def test_late_turn_on_raises_peak():
-    clamp = model.BigFet(1.4, 0.7, 1.2)
-    off_first = model.TurnOn(1.0, ((0.0, 1.0), (0.0, 0.0)), ((0.0, 2e-9), (0.0, 1.0)))
-    early = model.peak_rail(model.HbmNetwork(2000, 2), model.RailClamp(clamp, 0.2, 107e-12), window=100e-9)
-    late = model.peak_rail(model.HbmNetwork(2000, 2), model.RailClamp(clamp, 0.2, 107e-12, off_first), window=100e-9)
+    bigfet = model.BigFet(1.4, 0.7, 1.2)
+    slow = model.TurnOn(((0.0, 5.0), (0.5e9, 0.5e9)), ((0.0, 1.0), (0.0, 1.0)))
+    early = model.peak_rail(model.HbmNetwork(2000, 2), model.RailClamp(bigfet, 0.2, 107e-12), window=100e-9)
+    late = model.peak_rail(model.HbmNetwork(2000, 2), model.RailClamp(bigfet, 0.2, 107e-12, slow), window=100e-9)
     assert late > early + 0.2
 
 # ----------------------------------------------------------------------------

@@ -20,4 +20,4 @@ The steering NMOS is a two-high stack in each of its 20 units, upper gate on VDD
 | ff_cold | 1.857 | 3.027 | 1.688 | 1.536 | 1.688 |
 | Limit | 2.8 | none | 2.8 | 2.0 | 2.2 |
 
-The NMOS figures come from the +2 kV zap (upper device), and the PMOS figures from the -2 kV zap. The pad leaked 26.05 nA at ff_hot (`signoff sim signoff/ain_esd.toml leakage --corner ff_hot`, schematic), of which an operating point of the cells alone at ff and 85 C gives 12.0 nA to the PMOS, 10.7 nA to the NMOS units and 3.3 nA to the secondary. The NMOS share did not change when the stack was added, so it is the drain junctions and not the channels. The pad still sits at 3.0 to 3.3 V at +2 kV, so every device on it holds less than the pad voltage only because of the stack.
+The NMOS figures come from the +2 kV zap and the PMOS figures from the -2 kV zap. The NMOS figure is the larger of the two stacked devices. A run of make stress (doc/stress.csv, schematic) shows that it is the lower device at ss_hot (1.764 V) and the upper device only at ss_cold (1.711 V). The pad leaked 26.05 nA at ff_hot (`signoff sim signoff/ain_esd.toml leakage --corner ff_hot`, schematic), of which an operating point of the cells alone at ff and 85 C gives 12.0 nA to the PMOS, 10.7 nA to the NMOS units and 3.3 nA to the secondary. The NMOS share did not change when the stack was added, so it is the drain junctions and not the channels. The pad still sits at 3.0 to 3.3 V at +2 kV, so every device on it holds less than the pad voltage only because of the stack.
