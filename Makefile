@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep crossings zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep crossings tlp zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -63,10 +63,11 @@ build/gds/%.gds: layout/%.tcl
 extracted: $(MERGED_CELLS:%=build/merged/%.spice)
 
 # signoff extract writes a cell's configured extracted netlist in place of
-# Magic's, so the setting is emptied here to get Magic's own netlist.
+# Magic's, so the setting of a merged cell is emptied here to get Magic's own
+# netlist. The other cells have no such entry, which -D refuses.
 build/extracted/%.spice: build/gds/%.gds $(NETLIST)/%.spice
 	rm -f $@
-	signoff extract -D $*_merged= signoff/clamp_core.toml $*
+	signoff extract -j 1 $(if $(filter $*,$(MERGED_CELLS)),-D $*_merged=) signoff/clamp_core.toml $*
 	test -s $@
 
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
@@ -106,6 +107,20 @@ sweep:
 
 crossings: netlist layout extracted
 	python3 bench/crossings.py
+
+# ----------------------------------------------------------------------------
+# TLP I-V of the clamp and the pad, recorded in doc/
+# ----------------------------------------------------------------------------
+
+TLP_CORNERS ?= tt
+TLP_INPUTS   = build/extracted/clamp_trigger.spice build/extracted/clamp_driver.spice \
+               build/merged/clamp_bigfet.spice $(NETLIST)/pad_steer.spice $(NETLIST)/pad_secondary.spice
+
+# The plot needs matplotlib, which requirements.txt installs into python3 and
+# not into the klayout interpreter that PYTHON_EXE may name.
+tlp: $(TLP_INPUTS)
+	mkdir -p doc/plots
+	python3 model/tlp.py $(TLP_CORNERS:%=--corner %)
 
 # ----------------------------------------------------------------------------
 # Whole-IP zap, tests and sign-off
