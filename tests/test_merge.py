@@ -14,6 +14,12 @@ import merge_fingers
 CASES = ROOT / "tests/cases"
 
 
+def canonical(device):
+    """Sort key of a device. A frozenset's repr follows its hash order, which varies between runs."""
+    model, gate, bulk, sides, *rest = device
+    return repr((model, gate, bulk, sorted(sides), rest))
+
+
 def devices(text):
     """Merged devices by content, each side with its own junction, names and order left out."""
     found = []
@@ -25,7 +31,7 @@ def devices(text):
         params = dict(item.split("=") for item in fields[6:])
         sides = frozenset([(drain, params["ad"], params["pd"]), (source, params["as"], params["ps"])])
         found.append((model, gate, bulk, sides, params["w"], params["l"], int(params["m"])))
-    return sorted(found, key=repr)
+    return sorted(found, key=canonical)
 
 
 def capacitors(text):
@@ -46,7 +52,7 @@ def test_stack_merges_to_three_devices():
     expected = [stack_device(("VDD",), ("0.96p", "2.96u"), 2),
                 stack_device(("VSS",), ("0.38p", "2.38u"), 2),
                 stack_device(("VDD",), ("1.26p", "5.26u"), 1)]
-    assert devices(merged) == sorted(expected, key=repr)
+    assert devices(merged) == sorted(expected, key=canonical)
     assert merged.count("pre_layout=0") == 3
 
 
