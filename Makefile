@@ -130,7 +130,7 @@ curves: netlist layout extracted
 # TLP I-V of the clamp and the pad, recorded in doc/
 # ----------------------------------------------------------------------------
 
-TLP_CORNERS ?= tt
+TLP_CORNERS ?= tt ss_cold ss_hot ff_hot ff_cold
 TLP_INPUTS   = build/extracted/clamp_trigger.spice build/extracted/clamp_driver.spice \
                build/merged/clamp_bigfet.spice $(NETLIST)/pad_steer.spice $(NETLIST)/pad_secondary.spice
 

@@ -75,7 +75,8 @@ severity, the fix and the test or run that covers it.
      - Devices that are off during a zap and face PAD, CORE or the rail are at
        non-minimum length. The datasheet lists peak drain voltage against
        breakdown as a limit the models do not show.
-     - pad_peak in hbm_pad. The stress table is pending with the datasheet.
+     - pad_peak in hbm_pad, and the stress table of ``make stress``
+       (doc/stress.csv) in the datasheet's section on device stress.
    * - F7
      - hold_ns from the all-zero start reads about 0 ns on a healthy clamp, and
        fails to measure when the release is slower than the window.
@@ -90,7 +91,8 @@ severity, the fix and the test or run that covers it.
      - medium
      - Power-law BigFET with bus resistance, GATE(t) from a driver run, rail
        integrated in time, worse edge compared at 2 kV.
-     - Row model_agreement (pending, model not built yet).
+     - Row model_agreement at every corner, with the spot checks at 0.5
+       and 4 kV printed by the model bench, and tests/test_model.py.
    * - F9
      - A typical trigger constant of 0.25 us becomes 0.38 us at ff_cold, on the
        bound of a 0.1 V lag during the 5 us wake.
@@ -107,7 +109,8 @@ changed the design inside its cells, not the ports of the architecture. C4 and
 C5 were found by an independent reading of those changes, with its own
 simulations of the schematic netlists. R1 to R4 came from the review of the
 revised plan, and R1 and R2 closed C4 and C5 together. C6 to C9 were found
-while the core was drawn and extracted.
+while the core was drawn and extracted. C10 to C13 were found while the model,
+the TLP bench and the stress table were built.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +244,35 @@ while the core was drawn and extracted.
      - low
      - None. The figures are listed as a limit the kit does not state.
      - No run. Design note "Bus resistance of the drawn BigFET".
+   * - C10
+     - Model at 0.5 kV. A turn-on taken against time from one fast-edge
+       driver run switches the clamp too early on a slow rail, and the model
+       read 1.07 V against 1.32 V on the transistors (tt, 2 ns). Aligned to
+       a fixed rail level instead, it read 1.28 V against 1.08 V at the
+       10 ns edge, where the rail never reaches that level.
+     - medium
+     - The driver's delay is taken from steps of the rail from 0.6 to 2.4 V,
+       and its progress integrated as dp/dt = 1 / delay(V).
+     - Model bench figures agreement_0p5kv_pct and agreement_4kv_pct at
+       every corner, tests/test_model.py.
+   * - C11
+     - hbm_pad at +2 kV, 2 ns, ss_hot. The secondary NMOS (2.4 um by
+       0.13 um) has CORE on its drain, 2.09 V on the schematic and 2.135 V
+       with the extracted core, above the 2.0 V minimum BVDSS of the process
+       specification, while GATE is only at 1.23 V.
+     - medium
+     - See the datasheet's section on device stress and signoff/pending.
+     - ``make stress`` (doc/stress.csv).
+   * - C12
+     - hbm_vdd at ss_hot with PAD open. The steering PMOS has the rail across
+       it, 2.084 V drain to source, and the row steer_pmos_vds reads hbm_pad
+       alone.
+     - low
+     - None needed, the figure is below the 2.2 V PMOS BVDSS.
+     - ``make stress`` (doc/stress.csv).
+   * - C13
+     - Model at 4 kV, ss_hot, 2 ns. The rail reaches 3.28 V in the model and
+       3.30 V on the transistors, above the stretch row's 3.0 V.
+     - low
+     - None. The stretch row gates nothing and is printed unmet.
+     - Row rail_peak_4kv (stretch).
