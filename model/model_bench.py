@@ -29,7 +29,7 @@ PULSE_WIDTH   = 20.0
 PULSE_EDGE    = 2.0
 PULSE_GAP     = 5.0
 
-# driver runs on rail steps; GATE's shape is taken from the 1.8 V step
+# driver runs on rail steps, GATE's shape from the 1.8 V step
 STEP_LEVELS   = [0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 1.8, 2.4]
 SHAPE_LEVEL   = 1.8
 STEP_EDGE     = 0.1
@@ -74,8 +74,10 @@ class Simulator:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0 or ERROR.search(log):
-            raise BenchError(f"{name}: ngspice failed, see {name}.log: {ERROR.search(log)[0].strip() if ERROR.search(log) else result.returncode}")
+        failed = ERROR.search(log)
+        if result.returncode != 0 or failed:
+            reason = failed[0].strip() if failed else f"exit {result.returncode}"
+            raise BenchError(f"{name}: ngspice failed ({reason}), see {name}.log")
         values = {match[1].lower(): float(match[2]) for match in FIGURE.finditer(result.stdout)}
         missing = [figure for figure in expect if figure not in values]
         if missing:
@@ -235,6 +237,13 @@ def bus_resistance(path=ROOT / "design" / "rail_clamp.spice"):
 # Bench
 # ----------------------------------------------------------------------------
 
+def worse_edge(peaks):
+    """The rise time whose peak is the highest, from a mapping of rise to peak."""
+    if not peaks:
+        raise BenchError("no peaks to compare")
+    return max(peaks, key=peaks.get)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--curve", action="store_true",
@@ -261,7 +270,7 @@ def main():
 
         # transistors at 2 kV, the worse edge compared
         transistor = {(2000, rise): transistor_peak(simulator, 2000, rise) for rise in RISES}
-        worse = max(RISES, key=lambda rise: transistor[(2000, rise)])
+        worse = worse_edge({rise: transistor[(2000, rise)] for rise in RISES})
         spot_rises = RISES if options.curve else [worse]
         for zap in (500, 4000):
             for rise in spot_rises:
@@ -284,7 +293,7 @@ def main():
 
     figures = {
         "agreement_pct":            agreement(2000, worse),
-        "rail_peak_4kv":            max(peaks[(4000, rise)] for rise in RISES),
+        "rail_peak_4kv":            peaks[(4000, worse_edge({rise: peaks[(4000, rise)] for rise in RISES}))],
         "electrode_error_mv":       electrode * 1e3,
         "isolation_noise_nv":       noise["noise_core"] * 1e9,
         "isolation_4ktr_nv":        thermal_core * 1e9,

@@ -159,6 +159,13 @@ def test_thermal_noise_of_one_kilohm():
 # Bench inputs
 # ----------------------------------------------------------------------------
 
+def test_worse_edge_in_both_orders():
+    assert model_bench.worse_edge({2: 1.9, 10: 1.8}) == 2
+    assert model_bench.worse_edge({2: 1.8, 10: 1.9}) == 10
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worse_edge({})
+
+
 def test_bus_resistance_of_rail_clamp():
     assert model_bench.bus_resistance() == pytest.approx(0.2)
 
