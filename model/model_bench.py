@@ -181,11 +181,19 @@ print i_pad_net
     return simulator.run("pad_leakage", "pad leakage", body, ["i_pad_net"])["i_pad_net"]
 
 
+def isolation_size(netlist):
+    """Parameters of the rppd instance in pad_secondary, for a copy of it alone."""
+    found = re.findall(r"(?im)^x\w*\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$", pathlib.Path(netlist).read_text())
+    if len(found) != 1:
+        raise BenchError(f"{netlist}: expected one rppd instance, found {len(found)}")
+    return found[0].strip()
+
+
 def isolation(simulator, supply):
     """Noise at CORE from 0.5 to 150 Hz, the isolation resistor and rppd alone."""
     low, high = model.NOISE_BAND_HZ
     body = PAD_CELL.format(supply=supply, pad=supply / 2) + f"""
-x_alone end_a end_b 0 rppd w=2u l=8u m=1 b=0
+x_alone end_a end_b 0 rppd {isolation_size(simulator.netlist)}
 v_alone end_a 0 dc 0 ac 1
 r_open  end_b 0 1e15
 .control
