@@ -261,8 +261,13 @@ the TLP bench and the stress table were built.
        with the extracted core, above the 2.0 V minimum BVDSS of the process
        specification, while GATE is only at 1.23 V.
      - medium
-     - See the datasheet's section on device stress and signoff/pending.
-     - ``make stress`` (doc/stress.csv).
+     - rppd raised from 1.07 to 2.1 kOhm (2 um by 16 um), which keeps CORE
+       at 1.81 V at worst (ss_cold, 10 ns). A wider secondary could not do
+       so inside the pad leakage row. This changes the plan's 1 kOhm, so it
+       was reviewed again (R5 onwards).
+     - Own row secondary_vds (at most 2.0 V), ``make stress``
+       (doc/stress.csv). Design note "Secondary NMOS drain above BVDSS at
+       +2 kV".
    * - C12
      - hbm_vdd at ss_hot with PAD open. The steering PMOS has the rail across
        it, 2.084 V drain to source, and the row steer_pmos_vds reads hbm_pad
