@@ -4,6 +4,7 @@
 # ============================================================================
 import csv
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -70,7 +71,11 @@ def simulate(bench, corner):
     """Run one bench at one crossing and return {case: {figure: value}}."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *BENCHES[bench]]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
+
+    # signoff sim also exits 1 for a missed row, which this record keeps
+    missed = re.search(r"(?m)^row \w+, missed", done.stdout)
+    unmeasured = re.search(r"(?m)^row \w+, not measured", done.stdout)
+    if done.returncode != 0 and (not missed or unmeasured):
         raise RuntimeError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
 
     spec = RUNS / f"crossings.sim.{bench}/spec"

@@ -110,7 +110,9 @@ C5 were found by an independent reading of those changes, with its own
 simulations of the schematic netlists. R1 to R4 came from the review of the
 revised plan, and R1 and R2 closed C4 and C5 together. C6 to C9 were found
 while the core was drawn and extracted. C10 to C13 were found while the model,
-the TLP bench and the stress table were built.
+the TLP bench and the stress table were built. C11 raised the isolation
+resistor above the plan's 1 kOhm, and R5 to R10 came from an independent
+review of that change, with its own simulations of the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +283,46 @@ the TLP bench and the stress table were built.
      - low
      - None. The stretch row gates nothing and is printed unmet.
      - Row rail_peak_4kv (stretch).
+   * - R5
+     - hbm_pad at +2 kV, 2 ns, at the crossings ff_cold_bcs and ss_cold_bcs.
+       The hold releases while the HBM tail still carries about 20 mA, the
+       rail recharges until the trigger fires again, and CORE follows the pad
+       to 2.30 V (632 ns) and 2.09 V (1013 ns) with the secondary off. The
+       larger resistor gains 21 mV there.
+     - medium
+     - Open. A release that hands the tail current to the BigFET gradually,
+       or a hold that outlasts the tail at the cold bcs crossings, are the
+       candidates. Both change the drawn driver or trigger.
+     - ``make crossings`` (doc/crossings.csv, row secondary_vds), listed in
+       signoff/pending.
+   * - R6
+     - hbm_pad at ss_cold, 10 ns. CORE reaches 1.862 V at 400 to 600 V,
+       above the 1.810 V of 2 kV, so the margin to BVDSS is 0.14 V.
+     - low
+     - The stress table also runs +1 and +0.5 kV.
+     - ``make stress`` (doc/stress.csv).
+   * - R7
+     - hbm_pad at ss_cold, +2 kV, 10 ns, with a front-end gate of 4 um by
+       0.5 um or 1 um by 0.13 um in place of the benches' 10 um by 1 um.
+       CORE reaches 2.044 and 2.081 V.
+     - low
+     - The datasheet states the benches' front-end gate as the least load on
+       CORE for which the secondary stays below 2.0 V.
+     - Datasheet, operating conditions. No run with a smaller load.
+   * - R8
+     - doc/stress.csv, doc/crossings.csv and the README still described the
+       1 kOhm cell.
+     - low
+     - ``make stress`` and ``make crossings`` rerun, README corrected.
+     - The recorded tables.
+   * - R9
+     - The patch of the planted fault secondary_gate_on_vss carried a
+       context line that the change removed.
+     - low
+     - Patch regenerated against the new schematic.
+     - The fault entry in ``signoff run``.
+   * - R10
+     - The new rppd parser of the model bench had no test of its error path.
+     - low
+     - Tests for one, none and two rppd instances.
+     - tests/test_model.py.

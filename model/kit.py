@@ -6,7 +6,11 @@ import pathlib
 import re
 import subprocess
 import tempfile
+import tomllib
 
+ROOT     = pathlib.Path(__file__).resolve().parents[1]
+LIMITS   = ROOT / "signoff/ain_esd.limits.toml"
+CONFIG   = ROOT / "signoff/ain_esd.toml"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS   = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI     = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -51,3 +55,16 @@ def figures(text):
         if match:
             values[match[1]] = float(match[2])
     return values
+
+
+def locked_corners():
+    """The corners of the locked limits, by name."""
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])}
+
+
+def spice_options():
+    """The simulator options of the sign-off configuration."""
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options")
+    if not options:
+        raise RuntimeError(f"{CONFIG.relative_to(ROOT)} has no [spice] options")
+    return options

@@ -8,7 +8,6 @@ import os
 import pathlib
 import resource
 import sys
-import tomllib
 
 import numpy
 
@@ -18,8 +17,6 @@ sys.path.insert(0, str(ROOT / "bench"))
 import kit
 from measure import MeasureError, read_record
 
-LIMITS = ROOT / "signoff/ain_esd.limits.toml"
-CONFIG = ROOT / "signoff/ain_esd.toml"
 RUNS   = ROOT / "build/tlp"
 
 # ----------------------------------------------------------------------------
@@ -92,21 +89,13 @@ def pulse_figures(path):
 # ----------------------------------------------------------------------------
 
 def corner_setting(name):
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])}
+    corners = kit.locked_corners()
     if name not in corners:
-        raise SystemExit(f"tlp.py: no corner {name} in {LIMITS.relative_to(ROOT)}, "
+        raise SystemExit(f"tlp.py: no corner {name} in {kit.LIMITS.relative_to(ROOT)}, "
                          f"only {', '.join(corners)}")
     corner = corners[name]
     return {"process": corner["process"], "temp": corner["temp"],
             "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ")}
-
-
-def spice_options():
-    """The simulator options of the sign-off configuration."""
-    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options")
-    if not options:
-        raise SystemExit(f"tlp.py: {CONFIG.relative_to(ROOT)} has no [spice] options")
-    return options
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -122,7 +111,7 @@ def deck(dut, source_v, corner, record):
     return "\n".join([
         f"* tlp {dut}, {source_v} V pulse from a {LINE_OHM} ohm line",
         kit.corner_libraries(corner["process"], corner["res"], corner["cap"]),
-        f".option {spice_options()}",
+        f".option {kit.spice_options()}",
         f".temp {corner['temp']}",
         *(f".include {path}" for path in includes),
         "",

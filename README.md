@@ -2,7 +2,7 @@
 
 ain_esd is the ESD protection of one analog input pad and its 1.2 V supply domain on IHP SG13G2, built from sg13_lv transistors and the kit's passives. It serves a wearable biopotential front end whose analog domain is power-gated many times a second, so the rail clamp must stay off through every wake-up and the pad must leak little.
 
-The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage inverter chain with a slow-release hold node drives the gate, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS units to VDD and two-high NMOS units to VSS (upper gate on VDD) steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage. Behind the pad, a 1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
+The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage inverter chain with a slow-release hold node drives the gate, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS units to VDD and two-high NMOS units to VSS (upper gate on VDD) steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
 
 The trigger, driver and BigFET are drawn in Magic and pass DRC and LVS. Every rail clamp figure below is simulated on their extracted netlists, while the pad cells are simulated from their schematics with estimated series resistance.
 
@@ -65,6 +65,9 @@ The following targets record results outside CI.
 | `make crossings` | the shortest bench of each block at four corner crossings outside the locked set (doc/crossings.csv) |
 | `make bus-check` | supply wiring resistance of the drawn BigFET from an rc extraction, against the estimate in rail_clamp.spice |
 | `make plots` | PNG views of the drawn cells (doc/plots/*_layout.png) |
+| `make stress` | peak voltage across every device facing PAD, CORE or the rail, against the process limits (doc/stress.csv) |
+| `make curves` | peak rail voltage of the model from 0.5 to 4 kV with transistor points (doc/rail_peak_curve.csv, doc/plots/rail_peak_curve.png) |
+| `make tlp` | TLP I-V of the rail clamp and of the pad (doc/tlp.csv, doc/plots/tlp.png) |
 
 ## 3 Tools
 
@@ -77,7 +80,7 @@ The project needs these tools on the path:
 | xschem | netlists of the leaf cells |
 | Magic | layout of the core cells, with the kit's device generators |
 | Netgen and KLayout | LVS and DRC, run by signoff |
-| python3 with numpy, matplotlib, pytest and klayout | measurements, sweeps, layout steps and tests (requirements.txt) |
+| python3 with numpy, scipy, matplotlib, pytest and klayout | model, measurements, sweeps, layout steps and tests (requirements.txt) |
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on signoff/pending, which lists every row, cell and planted fault not yet built or met, with its reason.
 
@@ -90,7 +93,7 @@ The tree follows the flow from schematic to sign-off.
 | design/ | xschem leaf cells and the SPICE levels rail_clamp.spice and ain_esd.spice |
 | bench/ | ngspice benches, the HBM fixture, the measurement scripts and the crossings |
 | layout/ | one Magic Tcl script per drawn cell, the finger merge and the layout steps |
-| model/ | length sweeps and kit helpers |
+| model/ | the rail model and its bench, the TLP bench, length sweeps and kit helpers |
 | signoff/ | configurations, the copies of the locked limits, pending |
 | tests/ | short tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design review table, design notes, sweep tables and plots |
+| doc/ | datasheet, design review table, design notes, recorded tables and plots |
