@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep crossings stress curves tlp zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep crossings stress curves tlp pad-cap zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -139,6 +139,14 @@ TLP_INPUTS   = build/extracted/clamp_trigger.spice build/extracted/clamp_driver.
 tlp: $(TLP_INPUTS)
 	mkdir -p doc/plots
 	python3 model/tlp.py $(TLP_CORNERS:%=--corner %)
+
+# ----------------------------------------------------------------------------
+# Added pad capacitance, recorded in the datasheet
+# ----------------------------------------------------------------------------
+
+pad-cap: netlist layout
+	signoff sim signoff/ain_esd.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at vdd=1.32 \
+	  --out build/pad_cap -j 1
 
 # ----------------------------------------------------------------------------
 # Whole-IP zap, tests and sign-off

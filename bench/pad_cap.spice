@@ -4,9 +4,10 @@
 .include $ROOT/design/ain_esd.spice
 
 * The front-end gate is the protected load, not part of the IP, so CORE is
-* left open here. The domain is read powered and unpowered.
-v_supply vdd 0 dc 1.32
-v_pad    pad 0 dc 0.66 ac 1
+* left open here. The domain is read powered and unpowered, and the
+* datasheet figure is taken at vdd = 1.32 V (make pad-cap).
+v_supply vdd 0 dc {vdd}
+v_pad    pad 0 dc {vdd/2} ac 1
 x_dut    pad core vdd 0 ain_esd
 
 .control

@@ -1,0 +1,841 @@
+.. ============================================================================
+.. datasheet.rst   ain_esd analog input ESD protection datasheet
+.. ============================================================================
+
+==================================================
+ain_esd, analog input ESD protection, 1.2 V domain
+==================================================
+
+1 Description
+=============
+
+ain_esd protects one analog input pad and its 1.2 V supply domain on IHP
+SG13G2. It is built from sg13_lv transistors and the kit's rhigh, rppd and
+cap_cmim passives, and serves a wearable biopotential front end whose analog
+domain is power-gated many times a second.
+
+An RC-triggered BigFET clamps the rail. A rhigh resistor and a cap_cmim
+capacitor detect a fast rise of VDD, a three-stage inverter chain with a
+slow-release hold node drives GATE, and a two-high stack of 2600 um
+sg13_lv_nmos devices carries the discharge through its channels. At the pad,
+gate-tied PMOS units to VDD and two-high NMOS units to VSS steer the current
+into the rails. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary
+NMOS at the protected gate (CORE). Its gate is GATE, so it conducts during a
+zap and is off in operation.
+
+::
+
+    VDD ──┬──────────────┬───────────────┬────────────────────────┐
+          │              │ rhigh         │                        │
+      pad_steer P        ├── TRIG ──► clamp_driver ──► GATE ──► clamp_bigfet
+          │              │ cap_cmim      (3 stages)     │        (stack of 2)
+    PAD ──┤              │                              │           │
+          │   rppd       │                              │           │
+          ├───/\/\/──── CORE ──► front-end gate         │           │
+          │              │                              │           │
+      pad_steer N    pad_secondary NMOS ◄── GATE ───────┘           │
+          │              │                                          │
+    VSS ──┴──────────────┴──────────────────────────────────────────┘
+
+The cells are listed below with the view in which each figure of this
+datasheet was simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - View in the figures
+   * - clamp_trigger
+     - rhigh from VDD to TRIG, cap_cmim from TRIG to VSS
+     - extracted (Magic, capacitance only)
+   * - clamp_driver
+     - three inverters, hold node, GATE output
+     - extracted (Magic, capacitance only)
+   * - clamp_bigfet
+     - two-high stack of 2600 um by 0.13 um sg13_lv_nmos, 2 um fingers
+     - extracted, identical fingers merged
+   * - pad_steer
+     - 60 PMOS units to VDD, 20 two-high NMOS units to VSS, junction
+       slices, 9.3 ohm estimated series resistance per unit
+     - schematic
+   * - pad_secondary
+     - rppd 2 um by 16 um from PAD to CORE, sg13_lv_nmos 2.4 um by 0.13 um
+       from CORE to VSS
+     - schematic
+
+The bus resistance of the drawn BigFET, which a capacitance-only extraction
+does not show, is carried by 0.1 ohm on each of VDD and VSS in the rail clamp
+level (design note "Bus resistance of the drawn BigFET").
+
+2 Pins
+======
+
+The IP has four pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - PAD
+     - analog input
+     - bond pad of the analog input
+   * - CORE
+     - analog output
+     - protected node, to the front-end gate
+   * - VDD
+     - supply
+     - 1.2 V analog domain
+   * - VSS
+     - ground
+     - ground of the analog domain
+
+3 Operating conditions
+======================
+
+Every figure holds over the conditions below. The five corners are the
+locked corners of the sign-off, and discharges are applied unpowered with
+every node at 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply, VDD to VSS
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - HBM network
+     - 100 pF, 1500 ohm, 5 pF tester stray, 2 and 10 ns edges into a short
+   * - Observation window
+     - 2 us
+   * - Rail load
+     - 100 pF of cap_cmim decoupling on VDD
+   * - CORE load
+     - sg13_lv_nmos gate of 10 um by 1 um. This is also the least load on
+       CORE for which the secondary stays below 2.0 V (review R7).
+   * - Electrode
+     - 1 MOhm source impedance
+
+The corners pair the trigger's passives with the transistor extremes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - res, cap
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typ
+   * - ss_cold
+     - ss
+     - 1.08
+     - -20
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - bcs
+   * - ff_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -20
+     - wcs
+
+4 ESD ratings
+=============
+
+The figures of sections 4 to 6 come from the CI run of ``signoff run
+signoff/ain_esd.toml`` (``make check`` on a clean clone) that this datasheet
+was written from. The trigger, driver and BigFET are extracted and the pad
+cells are schematic, so signoff reports these rows as met on the schematic.
+Each figure is the worse of the 2 and 10 ns edges unless the table names the
+edge.
+
+4.1 Rail
+--------
+
+A 2 kV HBM discharge into VDD, with VSS grounded and PAD open, gives the
+peak rail voltages below (row rail_peak, at most 2.4 V). The 2 ns edge is the
+worse one at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 ns edge (V)
+     - 10 ns edge (V)
+     - GATE delay, 2 ns edge (ns)
+   * - tt
+     - 1.883
+     - 1.812
+     - 0.365
+   * - ss_cold
+     - 1.948
+     - 1.875
+     - 0.367
+   * - ss_hot
+     - 2.084
+     - 2.000
+     - 0.354
+   * - ff_hot
+     - 1.865
+     - 1.793
+     - 0.362
+   * - ff_cold
+     - 1.765
+     - 1.702
+     - 0.376
+
+The drawn core alone (configuration clamp_core, row core_rail_peak, fully
+extracted) gives 1.883 V at tt, 2.084 V at ss_hot and 1.765 V at ff_cold.
+
+4.2 Protected gate
+------------------
+
+A 2 kV HBM discharge from PAD to VSS, with VDD left open, gives the peak
+voltage magnitude at CORE below (rows gate_peak, function_typ and function,
+at most 2.8 V). CORE is also the drain of the secondary NMOS, so the same
+figure is held to 2.0 V by the own row secondary_vds. The pad voltage is
+given for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CORE, +2 kV (V)
+     - Edge
+     - CORE, -2 kV (V)
+     - PAD, +2 kV (V)
+   * - tt
+     - 1.715
+     - 10 ns
+     - 0.774
+     - 3.117
+   * - ss_cold
+     - 1.810
+     - 10 ns
+     - 0.818
+     - 3.210
+   * - ss_hot
+     - 1.775
+     - 10 ns
+     - 0.793
+     - 3.263
+   * - ff_hot
+     - 1.575
+     - 10 ns
+     - 0.731
+     - 3.045
+   * - ff_cold
+     - 1.635
+     - 10 ns
+     - 0.728
+     - 3.028
+
+At the crossings ff_cold_bcs and ss_cold_bcs (``make crossings``,
+doc/crossings.csv), the hold releases while the HBM tail still carries about
+20 mA, and CORE reaches 2.302 and 2.088 V before the trigger fires again.
+These two figures miss the 2.0 V of secondary_vds and are listed in
+signoff/pending (review R5). No other figure of those runs misses a row.
+
+4.3 Hold
+--------
+
+GATE stays above half the rail for the whole 2 us window after a 2 kV zap
+into VDD at every corner and both edges (row hold, at least 400 ns). The
+driver keeps GATE at the decaying rail, so a clamp fired by a fast power-up
+also holds for microseconds with the supply on. The shortest hold at the
+crossings was 623 ns (ff, -20 C, res and cap bcs).
+
+5 Supply ramp
+=============
+
+A 5 us ramp of VDD from 0 to 1.32 V through 1 ohm must not fire the clamp
+(row ramp_current, at most 1 mA). The table gives the highest BigFET current
+of 8 fixed-seed mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak BigFET current (mA)
+   * - tt
+     - 0.0063
+   * - ss_cold
+     - 0.0103
+   * - ss_hot
+     - 0.0049
+   * - ff_hot
+     - 0.0347
+   * - ff_cold
+     - 0.0073
+
+The highest figure at the crossings was 0.199 mA (ff, 85 C, 1.08 V, res and
+cap wcs).
+
+6 Leakage
+=========
+
+The leakage figures are settled currents with the pad at half the supply.
+The clamp and pad rows are taken at 1.32 V and 85 C at each corner's
+process and passives, and the total at 1.2 V and 27 C at tt. The pad figure
+is the sum of the magnitudes of the steering PMOS, steering NMOS and
+secondary currents. The net pad current sets the electrode error of section
+9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clamp (uA), max 2
+     - Pad (nA), max 30
+     - Net pad current (nA)
+   * - tt
+     - 0.308
+     - 4.77
+     - -0.74
+   * - ss_cold
+     - 0.040
+     - 1.34
+     - -0.99
+   * - ss_hot
+     - 0.040
+     - 1.34
+     - -0.99
+   * - ff_hot
+     - 1.422
+     - 26.05
+     - 3.08
+   * - ff_cold
+     - 1.423
+     - 26.05
+     - 3.08
+
+The total leakage at 1.2 V and 27 C is 0.030 uA (row total_leakage, at most
+0.5 uA).
+
+7 Peak rail voltage from 0.5 to 4 kV
+====================================
+
+The Python model of section 13 gives the peak rail voltage against the HBM
+charge voltage. Its parameters come from block runs of the same corner, and
+it is compared with hbm_vdd on the extracted core at 0.5, 2 and 4 kV. The
+curves below were made by ``make curves`` at tt and ss_hot (model, with the
+transistor points extracted core and schematic pad cells).
+
+.. image:: plots/rail_peak_curve.png
+
+The table gives the model and transistor figures of that run. The table of
+section 7.1 gives them at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, edge
+     - 0.5 kV model / extracted (V)
+     - 2 kV model / extracted (V)
+     - 4 kV model / extracted (V)
+   * - tt, 2 ns
+     - 1.356 / 1.318
+     - 1.890 / 1.883
+     - 2.857 / 2.872
+   * - tt, 10 ns
+     - 1.103 / 1.084
+     - 1.818 / 1.812
+     - 2.726 / 2.733
+   * - ss_hot, 2 ns
+     - 1.466 / 1.419
+     - 2.093 / 2.084
+     - 3.280 / 3.300
+   * - ss_hot, 10 ns
+     - 1.191 / 1.158
+     - 2.007 / 2.000
+     - 3.117 / 3.127
+
+7.1 Agreement with the transistors
+----------------------------------
+
+The model bench of the sign-off (row model_agreement, at most 10 %) compares
+the model with hbm_vdd at 2 kV on the worse edge, which is the 2 ns edge at
+every corner, and prints the same comparison at 0.5 and 4 kV. The figures
+below come from the CI run of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 kV model / extracted (V)
+     - Agreement at 2 kV (%)
+     - At 0.5 kV (%)
+     - At 4 kV (%)
+     - 4 kV model (V)
+   * - tt
+     - 1.890 / 1.883
+     - 0.37
+     - 2.91
+     - 0.55
+     - 2.857
+   * - ss_cold
+     - 1.956 / 1.948
+     - 0.44
+     - 3.69
+     - 0.65
+     - 2.976
+   * - ss_hot
+     - 2.093 / 2.084
+     - 0.44
+     - 3.32
+     - 0.61
+     - 3.280
+   * - ff_hot
+     - 1.871 / 1.865
+     - 0.32
+     - 2.19
+     - 0.46
+     - 2.853
+   * - ff_cold
+     - 1.771 / 1.765
+     - 0.31
+     - 2.27
+     - 0.46
+     - 2.629
+
+The stretch row rail_peak_4kv (at most 3.0 V, model) is met at four corners
+and missed at ss_hot with 3.280 V (3.300 V on the transistors). The model
+puts a BigFET about 1.2 times wider at 2.98 V there. That was not attempted,
+since the stretch row gates nothing, and it stands in signoff/pending. Below
+1 kV the model reads 2 to 4 % high, because the driver's turn-on at a slowly
+rising rail is integrated from step runs (section 13).
+
+8 TLP characteristics
+=====================
+
+``make tlp`` drives 100 ns pulses with 2 ns edges from a 50 ohm source through
+a 50 ohm line into the unpowered IP, in 16 steps up to about 2.7 A, and
+averages voltage and current from 70 to 90 ns after the pulse reaches the
+IP. The rail clamp is pulsed from VDD to VSS with PAD open, and the pad from
+PAD to VSS with VDD floating. The points are in doc/tlp.csv (extracted core,
+schematic pad cells, five corners).
+
+.. image:: plots/tlp.png
+
+The table gives the voltage at 1 and 2 A, interpolated between points, and
+the slope of a straight line through the points from 1 to 2.75 A. The clamp
+slope includes the 0.2 ohm of the two bus resistors. No curve turns back,
+but the kit's models show no snapback or breakdown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clamp at 1 / 2 A (V)
+     - Clamp slope (ohm)
+     - Pad at 1 / 2 A (V)
+     - Pad slope (ohm)
+   * - tt
+     - 1.651 / 2.418
+     - 0.76
+     - 2.833 / 3.773
+     - 0.94
+   * - ss_cold
+     - 1.710 / 2.509
+     - 0.81
+     - 2.921 / 3.890
+     - 0.97
+   * - ss_hot
+     - 1.808 / 2.737
+     - 0.94
+     - 2.934 / 4.040
+     - 1.11
+   * - ff_hot
+     - 1.625 / 2.411
+     - 0.77
+     - 2.751 / 3.714
+     - 0.95
+   * - ff_cold
+     - 1.555 / 2.242
+     - 0.68
+     - 2.767 / 3.624
+     - 0.84
+
+The rail rating of section 4.1 holds at 2 kV HBM, about 1.33 A. At 2 A TLP
+the clamp reads 2.24 to 2.74 V, and the pad 3.62 to 4.04 V. CORE stays below
+1.47 V at every pad point, highest at the lowest currents, where VDD and with
+it the secondary's gate stay low.
+
+9 Electrode error and isolation noise
+=====================================
+
+The electrode error is the net pad current of a pad-cell run at 1.32 V and
+85 C, with the pad at 0.66 V and GATE low, times the 1 MOhm electrode. The
+isolation noise is the output noise at CORE from 0.5 to 150 Hz in a .noise
+run of the pad cell at the corner's supply and temperature, with the pad
+held by a source. It is compared with 4kTR of the resistance seen at CORE.
+The bench first checks that ngspice gives rppd alone its thermal noise
+within 5 %. The figures come from the model bench of the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Electrode error (mV)
+     - Isolation noise (nV rms)
+     - 4kTR (nV rms)
+     - Resistance at CORE (ohm)
+   * - tt
+     - 0.74
+     - 72.2
+     - 72.2
+     - 2103
+   * - ss_cold
+     - 0.99
+     - 69.3
+     - 69.3
+     - 2295
+   * - ss_hot
+     - 0.99
+     - 75.2
+     - 75.2
+     - 1915
+   * - ff_hot
+     - 3.08
+     - 75.4
+     - 75.2
+     - 1915
+   * - ff_cold
+     - 3.08
+     - 69.3
+     - 69.3
+     - 2295
+
+At ff_hot the .noise figure is 0.2 % above 4kTR, so the other devices on
+CORE add little. The isolation noise is 5.9 nV per root hertz at tt, well below the
+thermal noise of a 1 MOhm electrode (129 nV per root hertz).
+
+10 Area and pad capacitance
+===========================
+
+The drawn cells take the areas below, as signoff reports them for
+clamp_core (CELL.area_um2, extracted layout). The pad cells are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - clamp_trigger
+     - 1553
+     - 19
+   * - clamp_driver
+     - 3547
+     - 264
+   * - clamp_bigfet
+     - 6243
+     - 2413
+   * - Core total
+     - 11344
+     -
+
+The added pad capacitance is the imaginary part of the pad current at 1 MHz
+with the pad at 0.66 V and CORE open, from ``make pad-cap`` (bench pad_cap
+at vdd = 1.32 V and each corner's temperature, schematic pad cells). With the
+domain unpowered the steering PMOS junction is forward biased at 0.66 V, so
+the figure doubles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Domain at 1.32 V (pF)
+     - Domain at 0 V (pF)
+   * - tt
+     - 0.130
+     - 0.243
+   * - ss_cold
+     - 0.133
+     - 0.263
+   * - ss_hot
+     - 0.136
+     - 0.264
+   * - ff_hot
+     - 0.127
+     - 0.206
+   * - ff_cold
+     - 0.124
+     - 0.208
+
+11 Device stress
+================
+
+The kit's models show neither drain breakdown nor snapback, so the voltage
+across every device that faces PAD, CORE or the rail is held to the limits of
+the SG13G2 Process Specification from outside the simulation. The drain-source
+limit is BVDSS of the section Process Control Parameters at minimum length
+(NMOS at least 2.0 V, PMOS at least 2.2 V in magnitude, both at VGS = 0), and
+the gate limit is the specification's 2.8 V for the thin oxide. ``make stress``
+reads each device at its own terminals in hbm_pad (+2, -2, +1 and +0.5 kV) and
+hbm_vdd (+2 kV), both edges, at the five corners, on the schematic netlists of
+every cell. doc/stress.csv holds every device, with its gate-to-source and
+junction figures and the zap of each peak.
+
+The steering devices are drawn as units, each with its own drain, and the
+netlist assumes the counts and sizes in the table. Each unit's drain junction
+is netlisted as 16 slices (the unit and 15 slice devices with gate, drain and
+source on PAD), which carry no channel current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units and size (um)
+     - Peak drain-source (V)
+     - BVDSS (V)
+     - Peak gate-drain (V)
+     - Zap of the drain-source peak
+   * - pad_steer PMOS, gate and source VDD
+     - 60 of 0.3 by 0.4, 4.5 drain perimeter each
+     - 2.084
+     - 2.2
+     - 2.084
+     - hbm_vdd, ss_hot, 2 ns
+   * - pad_steer NMOS upper, gate VDD
+     - 20 of 0.15 by 0.5, 4.5 drain perimeter each
+     - 1.711
+     - 2.0
+     - 2.084
+     - hbm_pad +2 kV, ss_cold, 2 ns
+   * - pad_steer NMOS lower, gate VSS
+     - 20 of 0.15 by 0.15
+     - 1.764
+     - 2.0
+     - 1.764
+     - hbm_pad +2 kV, ss_hot, 2 ns
+   * - pad_secondary NMOS
+     - 1 of 2.4 by 0.13
+     - 1.824
+     - 2.0
+     - 1.954
+     - hbm_pad +0.5 kV, ss_cold, 10 ns
+   * - clamp_bigfet upper
+     - 1300 fingers of 2 by 0.13
+     - 1.589
+     - 2.0
+     - 0.686
+     - hbm_pad +2 kV, ss_hot, 2 ns
+   * - clamp_bigfet lower
+     - 1300 fingers of 2 by 0.13
+     - 0.353
+     - 2.0
+     - 1.490
+     - hbm_vdd, ff_hot, 2 ns
+   * - clamp_driver first NMOS
+     - 0.3 by 20
+     - 1.825
+     - 2.0
+     - 1.701
+     - hbm_vdd, ss_hot, 2 ns
+   * - clamp_driver second PMOS
+     - 12 by 0.26, 3 fingers
+     - 1.825
+     - 2.2
+     - 1.825
+     - hbm_vdd, ss_hot, 2 ns
+   * - clamp_driver last NMOS
+     - 20 by 0.26, 4 fingers
+     - 1.825
+     - 2.0
+     - 1.825
+     - hbm_vdd, ss_hot, 2 ns
+
+The other driver devices stay below 0.85 V drain to source. The front-end
+gate on CORE sees at most 1.824 V (hbm_pad +0.5 kV, ss_cold, 10 ns) against
+2.8 V, the junctions of the pad at most 3.26 V against 12 V, and the trigger's
+cap_cmim 1.03 V against its 15 V minimum breakdown. The rppd resistor carries
+2.94 V across it (no voltage limit in the process specification). No device
+passes its limit at the locked corners. The secondary passes 2.0 V at the two
+cold bcs crossings of section 4.2.
+
+12 Layout
+=========
+
+The trigger, driver and BigFET are drawn by one Magic Tcl script each
+(layout/CELL.tcl), pass DRC and LVS in the configuration clamp_core, and are
+extracted with capacitance only. The BigFET rows are VDD-gate-MID-gate-VSS
+with 0.40 um of drain ballast, every MID strapped, and Metal2 and Metal3 buses.
+The level above must land the supply on the BigFET buses along their length
+(review C8). The pad cells are not drawn.
+
+.. image:: plots/clamp_bigfet_layout.png
+
+.. image:: plots/clamp_driver_layout.png
+
+.. image:: plots/clamp_trigger_layout.png
+
+13 Model
+========
+
+The model (model/ain_esd_model.py) integrates the HBM network into the rail.
+The network's capacitor C_HBM (100 pF) discharges through R_HBM (1500 ohm) and
+the edge inductor L into the rail, whose capacitance is the tester stray
+(5 pF) plus the IP and its decoupling, C_rail. The BigFET follows
+I = K (V_d - V_th)^alpha with the gate at the drain, in series with the bus
+resistance R_bus, and below that in saturation on its gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Equation
+     - Quantity
+   * - C_HBM dV_c/dt = -I_L
+     - HBM capacitor
+   * - L dI_L/dt = V_c - R_HBM I_L - V
+     - HBM current into the rail
+   * - (C_stray + C_rail) dV/dt = I_L - I_clamp
+     - rail charge balance
+   * - V = V_d + R_bus I_clamp, I_clamp = K (min(g V_d, V_d) - V_th)^alpha
+     - clamp branch
+   * - dp/dt = 1 / t_on(V), g = G(p)
+     - driver turn-on
+
+The model bench (model/model_bench.py, bench model of the sign-off) takes the
+parameters from block runs at the corner it is given, on the same netlists as
+the other benches. The trigger's time constant enters through the turn-on
+runs. It sets the hold, which outlasts the peak by far, so the peak depends
+on the turn-on and the BigFET alone. K, V_th and alpha are fitted to a pulsed I-V of the
+extracted BigFET, 13 current pulses of 20 ns from 0.3 to 2.7 A with the gate
+tied to the drain. R_bus is read from the rail clamp level. C_rail is the rail
+capacitance at 100 MHz with the clamp off at 1 V. The turn-on comes from
+steps of the rail from 0.6 to 2.4 V into the trigger, driver and BigFET, whose
+delay to GATE at 0.9 of the rail sets t_on(V), and the shape G(p) of GATE over
+the rail is taken from the 1.8 V step. The parameters of the CI run are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K (A/V^alpha)
+     - V_th (V)
+     - alpha
+     - Fit error (% rms)
+     - C_rail (pF)
+     - R_bus (ohm)
+   * - tt
+     - 1.422
+     - 0.703
+     - 1.223
+     - 1.01
+     - 107.3
+     - 0.2
+   * - ss_cold
+     - 1.457
+     - 0.794
+     - 1.135
+     - 1.15
+     - 117.7
+     - 0.2
+   * - ss_hot
+     - 1.191
+     - 0.754
+     - 1.119
+     - 0.98
+     - 96.9
+     - 0.2
+   * - ff_hot
+     - 1.279
+     - 0.601
+     - 1.286
+     - 0.83
+     - 96.9
+     - 0.2
+   * - ff_cold
+     - 1.567
+     - 0.645
+     - 1.320
+     - 0.93
+     - 117.6
+     - 0.2
+
+One model bench run at tt takes 83 s of CPU time (``signoff sim
+signoff/ain_esd.toml model --corner tt -j 1``, signoff's own work included),
+most of it in the four hbm_vdd runs on the extracted core. The model itself
+takes about 3 s for one zap.
+
+14 Verification
+===============
+
+``make check`` runs the tests under tests/ and then ``signoff run`` on
+signoff/ain_esd.toml and signoff/clamp_core.toml. The CI run that this
+datasheet quotes ended with these lines:
+
+::
+
+    SIGNOFF PASS ain_esd: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS clamp_core: 6 passed; not applicable: lef, rebuilt, goals
+
+Three planted faults are patches that signoff applies to a copy of the
+project. Each must make its check fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure moved
+   * - secondary_gate_on_vss
+     - secondary gate wired to VSS
+     - gate_peak
+     - CORE 3.264 V at ss_hot, 2 ns (fault run of the CI)
+   * - bigfet_half_width
+     - BigFET drawn with 325 periods and entered at half width, so LVS matches
+     - rail_peak
+     - rail 3.039 V at ss_hot, 2 ns (fault run of the CI). The model's rail
+       at 2 kV moves from 2.093 to 3.038 V, at 4 kV from 3.280 to 5.134 V,
+       and K from 1.191 to 0.639 A/V^alpha (model bench on a patched copy,
+       ss_hot).
+   * - bigfet_open_strap
+     - MID strap of each BigFET row stops one column short
+     - lvs (clamp_core)
+     - one stray net per row
+
+15 Open items
+=============
+
+The items below stand in signoff/pending, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Reason
+   * - CORE at the cold bcs crossings
+     - 2.302 V (ff_cold_bcs), 2.088 V (ss_cold_bcs), against 2.0 V
+     - The hold releases while the HBM tail still flows. The candidate fixes
+       change the drawn driver or trigger (review R5).
+   * - Stretch row rail_peak_4kv
+     - 3.280 V at ss_hot (model), against 3.0 V
+     - Not attempted, a BigFET about 1.2 times wider would be needed.
+
+The figures of this datasheet also rest on three estimates that no simulation
+checks: the 9.3 ohm series resistance of each steering unit (design note
+"Steering series resistance"), the 0.1 ohm bus resistors (design note "Bus
+resistance of the drawn BigFET"), and the current density of the BigFET
+stripes and vias for 150 ns, for which the kit's documents give no limit
+(review C9).

@@ -22,28 +22,35 @@ The trigger, driver and BigFET are drawn in Magic and pass DRC and LVS. Every ra
 
 ## 1 Results
 
-Each figure below is the worst over the five corners, both edges (2 and 10 ns) and both signs where the row has them, and the 8 mismatch samples of the ramp. They come from `signoff run signoff/ain_esd.toml` and `signoff run signoff/clamp_core.toml`, as `make check` runs them. In the first configuration the trigger, driver and BigFET are extracted (capacitance only, with the estimated bus resistance of rail_clamp.spice) and the pad cells are schematic, so signoff reports its rows as met on the schematic. The second holds the extracted core alone.
+doc/datasheet.rst gives every figure with its view and the run that made it. The table below follows it. Each figure is the worst over the five corners, both edges (2 and 10 ns) and both signs where the row has them, and the 8 mismatch samples of the ramp. The row figures come from the CI run of `make check` (`signoff run` on signoff/ain_esd.toml and signoff/clamp_core.toml). In the first configuration the trigger, driver and BigFET are extracted (capacitance only, with the estimated bus resistance of rail_clamp.spice) and the pad cells are schematic, so signoff reports its rows as met on the schematic. The second holds the extracted core alone.
 
-| Row | Limit | Worst figure | Where | View |
+| Figure | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
 | rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns edge | extracted core, schematic pad |
 | core_rail_peak, 2 kV into the clamp alone | at most 2.4 V | 2.084 V | ss_hot, 2 ns edge | extracted |
-| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 2.135 V | ss_hot, +2 kV, 2 ns edge | extracted core, schematic pad |
-| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.989 V | tt, 2 ns edge | extracted core, schematic pad |
-| function, +2 kV pad to VSS | at most 2.8 V | 2.135 V | ss_hot, 2 ns edge | extracted core, schematic pad |
+| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 1.810 V | ss_cold, +2 kV, 10 ns edge | extracted core, schematic pad |
+| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.715 V | tt, 10 ns edge | extracted core, schematic pad |
+| function, +2 kV pad to VSS | at most 2.8 V | 1.810 V | ss_cold, 10 ns edge | extracted core, schematic pad |
 | hold, GATE above half the rail | at least 400 ns | 2000 ns (whole window) | every corner | extracted core, schematic pad |
 | ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.035 mA | ff_hot, sample 3 | extracted core, schematic pad |
 | clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.423 uA | ff_cold at 85 C | extracted core |
 | pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 26.05 nA | ff_hot | schematic |
 | total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.030 uA | tt | extracted core, schematic pad |
+| model_agreement, rail at 2 kV | at most 10 % | 0.44 % | ss_cold, 2 ns edge | model against extracted core |
+| rail_peak_4kv (stretch) | at most 3.0 V | 3.280 V, missed | ss_hot | model |
 | steer_oxide, steering gate to drain | at most 2.8 V | 1.764 V | ss_hot, +2 kV, 2 ns edge | schematic |
 | steer_nmos_vds, steering NMOS | at most 2.0 V | 1.764 V | ss_hot, +2 kV, 2 ns edge | schematic |
 | steer_pmos_vds, steering PMOS | at most 2.2 V | 1.688 V | ff_cold, -2 kV, 2 ns edge | schematic |
-| model_agreement | at most 10 % | not built | | model |
+| secondary_vds, secondary NMOS | at most 2.0 V | 1.810 V | ss_cold, +2 kV, 10 ns edge | extracted core, schematic pad |
+| Electrode error, 1 MOhm | none | 3.08 mV | ff corners | model from a schematic pad run |
+| Isolation noise, 0.5 to 150 Hz | none | 75.4 nV rms | ff_hot | model from a schematic .noise run |
+| Added pad capacitance, pad at 0.66 V | none | 0.136 pF (0.264 pF unpowered) | ss_hot | schematic |
 
-The three steering rows are the project's own. They hold every steering device to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The pad still peaks at 3.26 V at +2 kV (ss_hot), shared by the stacked devices. The steering series resistance is an estimate of 9.3 ohm per unit from contacts, vias and metal (design note "Steering series resistance"), and every row holds up to 17 ohm per unit.
+The steering and secondary rows are the project's own. They hold every device on PAD and CORE to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. `make stress` reads every device facing PAD, CORE or the rail against the same limits (doc/stress.csv), and none passes them at the locked corners. The pad still peaks at 3.26 V at +2 kV (ss_hot), shared by the stacked devices. The steering series resistance is an estimate of 9.3 ohm per unit from contacts, vias and metal (design note "Steering series resistance"), and every row holds up to 17 ohm per unit.
 
-The drawn cells take 1553 um2 (trigger), 3547 um2 (driver) and 6244 um2 (BigFET), as signoff reports them. The shortest bench of each block was also run once outside CI at four corner crossings that the locked corners leave out (`make crossings`, doc/crossings.csv, extracted core and schematic pad): slow and cold with the shortest trigger constant, fast and hot at 1.08 V with the longest, and each process against the opposite passives. No figure passed a row's limit there. The lowest hold was 623 ns (ff, -20 C, res and cap bcs), and the highest ramp current 0.199 mA (ff, 85 C, 1.08 V, res and cap wcs), six times the worst of the locked corners.
+The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.7 % at 0.5 kV and within 0.65 % at 4 kV at every corner. The TLP bench gives 1.65 V at 1 A and 2.42 V at 2 A across the rail clamp at tt (extracted core), and 2.83 and 3.77 V from the pad. The drawn cells take 1553 um2 (trigger), 3547 um2 (driver) and 6243 um2 (BigFET), as signoff reports them.
+
+The shortest bench of each block was also run once outside CI at four corner crossings that the locked corners leave out (`make crossings`, doc/crossings.csv, extracted core and schematic pad): slow and cold with the shortest trigger constant, fast and hot at 1.08 V with the longest, and each process against the opposite passives. Two figures missed a row there: at +2 kV with the 2 ns edge, CORE reached 2.302 V (ff, -20 C, res and cap bcs) and 2.088 V (ss, -20 C, bcs) against the 2.0 V of secondary_vds, after the hold released with the HBM tail still flowing. Both stand in signoff/pending. The lowest hold was 623 ns (ff, -20 C, bcs), and the highest ramp current 0.199 mA (ff, 85 C, 1.08 V, wcs).
 
 ## 2 Use
 
@@ -68,6 +75,7 @@ The following targets record results outside CI.
 | `make stress` | peak voltage across every device facing PAD, CORE or the rail, against the process limits (doc/stress.csv) |
 | `make curves` | peak rail voltage of the model from 0.5 to 4 kV with transistor points (doc/rail_peak_curve.csv, doc/plots/rail_peak_curve.png) |
 | `make tlp` | TLP I-V of the rail clamp and of the pad (doc/tlp.csv, doc/plots/tlp.png) |
+| `make pad-cap` | added pad capacitance at each corner, for the datasheet |
 
 ## 3 Tools
 
@@ -91,7 +99,7 @@ The tree follows the flow from schematic to sign-off.
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells and the SPICE levels rail_clamp.spice and ain_esd.spice |
-| bench/ | ngspice benches, the HBM fixture, the measurement scripts and the crossings |
+| bench/ | ngspice benches, the HBM fixture, the measurement scripts, the crossings and the stress table |
 | layout/ | one Magic Tcl script per drawn cell, the finger merge and the layout steps |
 | model/ | the rail model and its bench, the TLP bench, length sweeps and kit helpers |
 | signoff/ | configurations, the copies of the locked limits, pending |
