@@ -154,19 +154,19 @@ v_rail vdd 0 dc {RAIL_BIAS:g} ac 1
 x_dut  pad core vdd 0 ain_esd
 .control
 ac lin 1 100meg 100meg
-let c_rail = -imag(i(v_rail)) / (2 * pi * frequency)
+let c_rail = -imag(i(v_rail)) / (2 * pi * real(frequency))
 print c_rail
 .endc"""
     return simulator.run("rail_capacitance", "rail capacitance", body, ["c_rail"])["c_rail"]
 
 
 PAD_CELL = f"""
+.include {ROOT}/bench/loads.spice
 v_supply vdd 0 dc {{supply}}
 v_pad    pad 0 dc {{pad}} ac 1
 v_gate   gate 0 dc 0
 x_steer     pad vdd 0        pad_steer
-x_secondary pad core gate 0  pad_secondary
-x_load      0 core 0 0 sg13_lv_nmos w=10u l=1u ng=1"""
+x_secondary pad core gate 0  pad_secondary"""
 
 
 def pad_leakage(simulator):
