@@ -15,15 +15,15 @@ N -240 -460 1760 -460 {lab=VDD}
 N -240 60 1300 60 {lab=VSS}
 N -180 -200 -20 -200 {lab=TRIG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1
-w=40u
+w=60u
 l=0.2u
-ng=8
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1
-w=0.3u
-l=20u
+w=1u
+l=0.26u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -34,44 +34,44 @@ N 20 -270 20 -130 {lab=N1}
 N 20 -100 20 -70 {lab=VSS}
 N 20 -70 20 60 {lab=VSS}
 N -20 -300 -20 -100 {lab=TRIG}
-T {charges the hold capacitor within
-0.1 ns from the all-zero start} 110 -325 0 0 0.2 0.2 {layer=8}
-T {weak long release, with CH holds
-GATE past the 150 ns decay} 110 -125 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -300 0 0 {name=MP2
-w=12u
-l=0.26u
-ng=3
+T {wide, so N1 flips before the rail
+gains 0.6 V from either state} 110 -325 0 0 0.2 0.2 {layer=8}
+T {sets the trip near 0.5 V of TRIG lag,
+so a rail that recovers does not fire it} 110 -125 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rhigh.sym} 660 -300 0 0 {name=R2
+w=0.5u
+l=92u
+b=0
 m=1
-model=sg13_lv_pmos
+model=rhigh
+body=VSS
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -100 0 0 {name=MN2
-w=8u
+w=32u
 l=0.13u
-ng=2
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 N 660 -460 660 -330 {lab=VDD}
-N 660 -300 660 -330 {lab=VDD}
 N 660 -270 660 -130 {lab=N2}
 N 660 -100 660 -70 {lab=VSS}
 N 660 -70 660 60 {lab=VSS}
 N 620 -300 620 -100 {lab=N1}
-T {off during a zap and faces the rail, so not minimum
-length; wide enough to lift N2 at a 0.3 V rail on power-up} 750 -325 0 0 0.2 0.2 {layer=8}
-T {keeps N2 low while GATE fires} 750 -125 0 0 0.2 0.2 {layer=8}
+T {hold timer with CN2, about 0.8 us;
+a resistor still lifts N2 at a 0.3 V rail} 750 -325 0 0 0.2 0.2 {layer=8}
+T {pulls N2 down within 0.1 ns of N1} 750 -125 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MP3
-w=200u
+w=300u
 l=0.2u
-ng=40
+ng=60
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 0 {name=MN3
-w=20u
+w=5u
 l=0.26u
-ng=4
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -82,42 +82,43 @@ N 1300 -100 1300 -70 {lab=VSS}
 N 1300 -70 1300 60 {lab=VSS}
 N 1260 -300 1260 -100 {lab=N2}
 T {last stage, drives the BigFET gate
-within the turn-on budget} 1390 -325 0 0 0.2 0.2 {layer=8}
-T {holds GATE low in operation,
-faces the rail during a zap} 1390 -125 0 0 0.2 0.2 {layer=8}
+within the turn-on budget from a charged rail} 1390 -325 0 0 0.2 0.2 {layer=8}
+T {holds GATE low in operation; narrow,
+so GATE follows the slow N2 down in about 0.5 us} 1390 -125 0 0 0.2 0.2 {layer=8}
 N 20 -200 240 -200 {lab=N1}
 N 240 -200 620 -200 {lab=N1}
 C {lab_wire.sym} 240 -200 0 0 {name=l_n1 lab=N1}
-C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=CH
-w=20u
-l=20u
-m=1
-model=cap_cmim
-spiceprefix=X}
-N 480 -200 480 -130 {lab=N1}
-N 480 -70 480 60 {lab=VSS}
-T {hold capacitor} 495 -60 0 0 0.2 0.2 {layer=8}
 N 660 -200 880 -200 {lab=N2}
 N 880 -200 1260 -200 {lab=N2}
 C {lab_wire.sym} 880 -200 0 0 {name=l_n2 lab=N2}
 C {sg13g2_pr/cap_cmim.sym} 1120 -100 0 0 {name=CN2
-w=20u
-l=20u
+w=40u
+l=40u
 m=1
 model=cap_cmim
 spiceprefix=X}
 N 1120 -200 1120 -130 {lab=N2}
 N 1120 -70 1120 60 {lab=VSS}
-T {presets N2 low against
-the gate coupling of MP3} 1135 -60 0 0 0.2 0.2 {layer=8}
+T {holds N2 at its old level through a rail step,
+so the last stage turns on at once from either state} 1135 -60 0 0 0.2 0.2 {layer=8}
 N 1300 -200 1960 -200 {lab=GATE}
 C {sg13g2_pr/cap_cmim.sym} 1760 -300 0 0 {name=CB
-w=45u
-l=45u
+w=80u
+l=80u
 m=1
 model=cap_cmim
 spiceprefix=X}
 N 1760 -460 1760 -330 {lab=VDD}
 N 1760 -270 1760 -200 {lab=GATE}
-T {boost, couples GATE up
-on a fast edge} 1775 -262 0 0 0.2 0.2 {layer=8}
+T {boost, couples GATE up on a fast edge;
+as Miller capacitance it slows the rail recovery at release} 1775 -262 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=CN1
+w=10u
+l=10u
+m=1
+model=cap_cmim
+spiceprefix=X}
+N 480 -200 480 -130 {lab=N1}
+N 480 -70 480 60 {lab=VSS}
+T {keeps N1 low while the rail
+comes up slowly} 495 -60 0 0 0.2 0.2 {layer=8}
