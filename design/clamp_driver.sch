@@ -15,15 +15,15 @@ N -240 -460 1760 -460 {lab=VDD}
 N -240 60 1300 60 {lab=VSS}
 N -180 -200 -20 -200 {lab=TRIG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1
-w=60u
+w=40u
 l=0.2u
-ng=12
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1
-w=1u
-l=0.26u
+w=0.3u
+l=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -34,10 +34,10 @@ N 20 -270 20 -130 {lab=N1}
 N 20 -100 20 -70 {lab=VSS}
 N 20 -70 20 60 {lab=VSS}
 N -20 -300 -20 -100 {lab=TRIG}
-T {wide, so N1 flips before the rail
-gains 0.6 V from either state} 110 -325 0 0 0.2 0.2 {layer=8}
-T {sets the trip near 0.5 V of TRIG lag,
-so a rail that recovers does not fire it} 110 -125 0 0 0.2 0.2 {layer=8}
+T {charges CN1 within 0.2 ns once
+the rail leads TRIG by a threshold} 110 -325 0 0 0.2 0.2 {layer=8}
+T {weak long release of N1 with CN1,
+the hold of at least 1 us} 110 -125 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rhigh.sym} 660 -300 0 0 {name=R2
 w=0.5u
 l=92u
@@ -47,9 +47,9 @@ model=rhigh
 body=VSS
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -100 0 0 {name=MN2
-w=32u
+w=16u
 l=0.13u
-ng=8
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -58,9 +58,9 @@ N 660 -270 660 -130 {lab=N2}
 N 660 -100 660 -70 {lab=VSS}
 N 660 -70 660 60 {lab=VSS}
 N 620 -300 620 -100 {lab=N1}
-T {hold timer with CN2, about 0.8 us;
-a resistor still lifts N2 at a 0.3 V rail} 750 -325 0 0 0.2 0.2 {layer=8}
-T {pulls N2 down within 0.1 ns of N1} 750 -125 0 0 0.2 0.2 {layer=8}
+T {lifts N2 within about 0.4 us after the hold;
+longer would let N2 lag a cold 5 us ramp} 750 -325 0 0 0.2 0.2 {layer=8}
+T {pulls N2 down as soon as N1 rises} 750 -125 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MP3
 w=300u
 l=0.2u
@@ -92,8 +92,8 @@ N 660 -200 880 -200 {lab=N2}
 N 880 -200 1260 -200 {lab=N2}
 C {lab_wire.sym} 880 -200 0 0 {name=l_n2 lab=N2}
 C {sg13g2_pr/cap_cmim.sym} 1120 -100 0 0 {name=CN2
-w=40u
-l=40u
+w=20u
+l=20u
 m=1
 model=cap_cmim
 spiceprefix=X}
@@ -113,12 +113,12 @@ N 1760 -270 1760 -200 {lab=GATE}
 T {boost, couples GATE up on a fast edge;
 as Miller capacitance it slows the rail recovery at release} 1775 -262 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=CN1
-w=10u
-l=10u
+w=20u
+l=20u
 m=1
 model=cap_cmim
 spiceprefix=X}
 N 480 -200 480 -130 {lab=N1}
 N 480 -70 480 60 {lab=VSS}
-T {keeps N1 low while the rail
-comes up slowly} 495 -60 0 0 0.2 0.2 {layer=8}
+T {hold capacitor; also keeps N1 low
+while the rail comes up slowly} 495 -60 0 0 0.2 0.2 {layer=8}
