@@ -23,7 +23,10 @@ DECAY_SPREAD_NS = 20
 # the edge is the fixture's own rise parameter
 RISE_TOLERANCE  = 0.20
 
-DECK = """* hbm fixture into a short
+# The charged form starts from uic, the step form from its operating point,
+# each as its benches run it.
+DECKS = {
+    "charged": """* hbm fixture into a short, charged form
 .include {fixture}
 xpositive positive 0 hbm_source zap={zap} rise={rise}
 vpositive positive 0 0
@@ -34,7 +37,20 @@ tran 0.02n 1u 0 0.02n uic
 wrdata {file} i(vpositive) i(vnegative)
 .endc
 .end
-"""
+""",
+    "step": """* hbm fixture into a short, step form
+.include {fixture}
+xpositive positive 0 hbm_step zap={zap} rise={rise} start=20n
+vpositive positive 0 0
+xnegative negative 0 hbm_step zap={negative} rise={rise} start=20n
+vnegative negative 0 0
+.control
+tran 0.02n 1.02u 0 0.02n
+wrdata {file} i(vpositive) i(vnegative)
+.endc
+.end
+""",
+}
 
 # ----------------------------------------------------------------------------
 # Waveform figures
@@ -60,14 +76,17 @@ def pulse_figures(time, current):
     return {"peak": sign * peak, "rise_ns": rise * 1e9, "decay_ns": decay * 1e9}
 
 # ----------------------------------------------------------------------------
-# One run per rise time, both polarities
+# One run per form and rise time, both polarities
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module", params=[2, 10], ids=["rise2", "rise10"])
+CASES = [(form, rise) for form in DECKS for rise in (2, 10)]
+
+
+@pytest.fixture(scope="module", params=CASES, ids=[f"{form}_rise{rise}" for form, rise in CASES])
 def short(request, tmp_path_factory):
-    rise = request.param
-    file = tmp_path_factory.mktemp(f"short_rise{rise}") / "short.txt"
-    kit.run(DECK.format(fixture=FIXTURE, zap=ZAP_V, negative=-ZAP_V, rise=rise, file=file))
+    form, rise = request.param
+    file = tmp_path_factory.mktemp(f"short_{form}_rise{rise}") / "short.txt"
+    kit.run(DECKS[form].format(fixture=FIXTURE, zap=ZAP_V, negative=-ZAP_V, rise=rise, file=file))
 
     data = numpy.loadtxt(file, ndmin=2)
     assert data.shape[1] == 4 and len(data) > 1000, f"short.txt holds {data.shape}"
