@@ -2,18 +2,21 @@
 # ============================================================================
 # measure.py   figures from bench waveform records
 # ============================================================================
+import argparse
 import pathlib
 import sys
 
 import numpy
 
-WINDOW_NS   = 2000.0
-RAIL_START  = 0.5
-GATE_ON     = 1.2
-MIN_POINTS  = 10
-TAIL        = 0.10
+WINDOW_NS    = 2000.0
+RAIL_START   = 0.5
+GATE_ON      = 1.2
+MIN_POINTS   = 10
+TAIL         = 0.10
+RELEASE_SPAN = 5e-6
+FALL_BAND    = 0.1
 
-VECTORS = {"hold": 2, "leakage": 6}
+VECTORS = {"hold": 2, "leakage": 6, "charge": 1, "release": 3}
 
 
 class MeasureError(Exception):
@@ -86,16 +89,60 @@ def hold_ns(time, rail, gate):
     return (fall - time[peak]) * 1e9
 
 
-def gate_delay_ns(time, rail, gate):
-    """Delay from the rail passing 0.5 V to GATE passing 1.2 V, None if GATE never does."""
-    start = first_rise(time, rail, RAIL_START)
+def gate_delay_ns(time, rail, gate, base=0.0):
+    """Delay from the rail passing 0.5 V above base to GATE passing 1.2 V, None if GATE never does."""
+    start = first_rise(time, rail, base + RAIL_START)
     if start is None:
-        raise MeasureError(f"rail never rises through {RAIL_START} V")
+        raise MeasureError(f"rail never rises {RAIL_START} V above its start at {base:g} V")
 
     turn_on = first_rise(time, gate, GATE_ON, after=start)
     if turn_on is None:
         return None
     return (turn_on - start) * 1e9
+
+
+def gate_falls(time, rail, gate):
+    """Falls of GATE through half the rail, each from FALL_BAND above to FALL_BAND below."""
+    # GATE and the rail both sit at 0 V before a power-up, where solver noise
+    # would cross half the rail, so a fall counts only across the whole band.
+    margin = gate - 0.5 * rail
+    armed = margin[0] > FALL_BAND
+    count = 0
+    for value in margin[1:]:
+        if armed and value < -FALL_BAND:
+            count += 1
+            armed = False
+        elif value > FALL_BAND:
+            armed = True
+    return count
+
+# ----------------------------------------------------------------------------
+# Averages and charge
+# ----------------------------------------------------------------------------
+
+def span_average(time, values, begin, end):
+    """Time-weighted mean of values between begin and end, linearly interpolated."""
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"span {begin:g} to {end:g} s lies outside the record, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > begin) & (time < end)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {begin:g} and {end:g} s")
+    span = numpy.concatenate([[begin], time[inside], [end]])
+    level = numpy.interp(span, time, values)
+    return numpy.sum(0.5 * (level[1:] + level[:-1]) * numpy.diff(span)) / (end - begin)
+
+
+def tail_average(time, values, span=None):
+    """Time-weighted mean over the last span seconds, or the last tenth of the record."""
+    if span is None:
+        span = TAIL * (time[-1] - time[0])
+    return span_average(time, values, time[-1] - span, time[-1])
+
+
+def supply_charge(time, current, start):
+    """Charge from start to the end of the record, less the idle current before start."""
+    idle = span_average(time, current, time[0], start)
+    return (span_average(time, current, start, time[-1]) - idle) * (time[-1] - start)
 
 # ----------------------------------------------------------------------------
 # Figures by kind
@@ -104,21 +151,11 @@ def gate_delay_ns(time, rail, gate):
 def measure_hold(time, rail, gate):
     """Return the hold figures and any notes for stderr."""
     notes = []
-    delay = gate_delay_ns(time, rail, gate)
+    delay = gate_delay_ns(time, rail, gate, base=rail[0])
     if delay is None:
         notes.append(f"gate did not cross {GATE_ON} V, gate_delay_ns set to the {WINDOW_NS:g} ns window")
         delay = WINDOW_NS
     return {"hold_ns": hold_ns(time, rail, gate), "gate_delay_ns": delay}, notes
-
-
-def tail_average(time, values):
-    """Time-weighted mean over the last tenth of the record."""
-    keep = time >= time[-1] - TAIL * (time[-1] - time[0])
-    if numpy.count_nonzero(keep) < 2:
-        raise MeasureError("fewer than two points in the last 10 % of the record")
-    span, level = time[keep], values[keep]
-    area = numpy.sum(0.5 * (level[1:] + level[:-1]) * numpy.diff(span))
-    return area / (span[-1] - span[0])
 
 
 def measure_leakage(time, i_p, i_n, i_sec, i_vdd, i_pad, i_clamp):
@@ -132,22 +169,44 @@ def measure_leakage(time, i_p, i_n, i_sec, i_vdd, i_pad, i_clamp):
     }, []
 
 
-MEASURES = {"hold": measure_hold, "leakage": measure_leakage}
+def measure_charge(time, supply, start):
+    return {"supply_charge_nc": supply_charge(time, supply, start) * 1e9}, []
+
+
+def measure_release(time, rail, gate, supply):
+    return {
+        "i_supply_tail": tail_average(time, supply, RELEASE_SPAN) * 1e6,
+        "gate_falls":    gate_falls(time, rail, gate),
+    }, []
+
+
+MEASURES = {"hold": measure_hold, "leakage": measure_leakage, "charge": measure_charge,
+            "release": measure_release}
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 2 or arguments[0] not in MEASURES:
-        print("usage: measure.py {hold,leakage} FILE", file=sys.stderr)
-        return 2
-    kind, path = arguments
+    parser = argparse.ArgumentParser(prog="measure.py")
+    parser.add_argument("kind", choices=MEASURES)
+    parser.add_argument("file")
+    parser.add_argument("--start", type=float, help="zap start in seconds, for charge")
+    options = parser.parse_args(sys.argv[1:] if arguments is None else arguments)
+    kind = options.kind
+
+    # only the charge needs the start of the zap
+    extra = {}
+    if kind == "charge":
+        if options.start is None:
+            parser.error("charge needs --start")
+        extra["start"] = options.start
+    elif options.start is not None:
+        parser.error(f"{kind} takes no --start")
 
     try:
-        time, vectors = read_record(path, VECTORS[kind])
-        figures, notes = MEASURES[kind](time, *vectors)
+        time, vectors = read_record(options.file, VECTORS[kind])
+        figures, notes = MEASURES[kind](time, *vectors, **extra)
     except MeasureError as error:
         print(f"measure.py {kind}: {error}", file=sys.stderr)
         return 1

@@ -55,6 +55,22 @@ def idle(i_p, i_n, i_sec, i_vdd, i_pad, i_clamp):
     return time, [value + settling for value in (i_p, i_n, i_sec, i_vdd, i_pad, i_clamp)]
 
 
+def switching(levels_v, step_ns=100, rail_v=1.2):
+    """GATE held at each level for step_ns in turn, on a steady rail."""
+    time_ns = numpy.arange(0, step_ns * len(levels_v) + 1, step_ns / 50)
+    index = numpy.minimum((time_ns // step_ns).astype(int), len(levels_v) - 1)
+    gate = numpy.array(levels_v, dtype=float)[index]
+    return time_ns * 1e-9, numpy.full_like(time_ns, rail_v), gate
+
+
+def firing(idle_a=3e-6, peak_a=0.3, start_ns=100, base_ns=100, end_ns=2100):
+    """Supply current at idle_a with a triangle of peak_a and base_ns from start_ns."""
+    time_ns = numpy.arange(0, end_ns + 0.01, 0.1)
+    pulse = numpy.interp(time_ns, [0, start_ns, start_ns + base_ns / 2, start_ns + base_ns, end_ns],
+                         [0, 0, peak_a, 0, 0])
+    return time_ns * 1e-9, idle_a + pulse
+
+
 def run(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
                           capture_output=True, text=True, timeout=60)
@@ -84,6 +100,78 @@ def test_gate_delay_without_crossing_is_window():
     figures, notes = measure.measure_hold(time, rail, gate)
     assert figures["gate_delay_ns"] == 2000
     assert len(notes) == 1 and "did not cross" in notes[0]
+
+def test_gate_delay_from_powered_rail():
+    time, rail, gate = power_up()
+    rail = rail + 1.2
+    assert measure.gate_delay_ns(time, rail, gate, base=1.2) == pytest.approx(100 - 25, abs=1e-6)
+    figures, notes = measure.measure_hold(time, rail, gate)
+    assert figures["gate_delay_ns"] == pytest.approx(100 - 25, abs=1e-6) and not notes
+
+
+def test_gate_delay_needs_rail_rise_above_start():
+    time, rail, gate = power_up()
+    with pytest.raises(measure.MeasureError):
+        measure.gate_delay_ns(time, rail + 1.2, gate)
+
+# ----------------------------------------------------------------------------
+# Falls of GATE
+# ----------------------------------------------------------------------------
+
+def test_falls_counted_once_each():
+    time, rail, gate = switching([0, 1.2, 0, 1.2, 0, 1.2])
+    assert measure.gate_falls(time, rail, gate) == 2
+
+
+def test_falls_from_high_start():
+    time, rail, gate = switching([1.2, 0, 1.2, 0])
+    assert measure.gate_falls(time, rail, gate) == 2
+
+
+def test_rise_is_no_fall():
+    time, rail, gate = switching([0, 1.2])
+    assert measure.gate_falls(time, rail, gate) == 0
+
+
+def test_falls_ignore_dither_inside_band():
+    time, rail, gate = switching([1.2, 0])
+    dither = 0.6 + 0.05 * numpy.sin(numpy.arange(len(time)))
+    assert measure.gate_falls(time, rail, dither) == 0
+    unpowered = numpy.zeros_like(time)
+    assert measure.gate_falls(time, unpowered, 0.02 * numpy.sin(numpy.arange(len(time)))) == 0
+    gate[len(time) // 2:] = dither[len(time) // 2:] - 0.7
+    assert measure.gate_falls(time, rail, gate) == 1
+
+# ----------------------------------------------------------------------------
+# Tail average and supply charge
+# ----------------------------------------------------------------------------
+
+def test_tail_average_over_span():
+    time = numpy.linspace(0, 20e-6, 2001)
+    assert measure.tail_average(time, time, 5e-6) == pytest.approx(17.5e-6, rel=1e-9)
+    assert measure.tail_average(time, time) == pytest.approx(19e-6, rel=1e-9)
+    current = numpy.where(time < 15e-6, 1e-3, 1.5e-6)
+    assert measure.tail_average(time, current, 4e-6) == pytest.approx(1.5e-6, rel=1e-9)
+
+
+def test_tail_longer_than_record_fails():
+    time = numpy.linspace(0, 4e-6, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_average(time, time, 5e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_supply_charge_less_idle(sign):
+    time, current = firing(peak_a=sign * 0.3)
+    # triangle of 0.3 A by 100 ns, the 3 uA idle taken off over 2 us
+    assert measure.supply_charge(time, current, 100e-9) == pytest.approx(sign * 15e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("start", [0.0, -1e-9, 3e-6])
+def test_supply_charge_needs_idle_span(start):
+    time, current = firing()
+    with pytest.raises(measure.MeasureError):
+        measure.supply_charge(time, current, start)
 
 # ----------------------------------------------------------------------------
 # Leakage
@@ -125,32 +213,79 @@ def test_command_leakage(tmp_path):
                                           "i_total = 0.314"]
 
 
-def broken_records(folder):
-    time, rail, gate = discharge(fall_ns=611)
-    good = write_record(folder / "good.txt", time, [rail, gate]).read_text().splitlines()
+def test_command_charge(tmp_path):
+    time, current = firing(peak_a=0.6)
+    record = write_record(tmp_path / "charge.txt", time, [current])
+    result = run("charge", record, "--start", "100e-9")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["supply_charge_nc = 30"]
 
-    garbled = good[:50] + ["4.95e-08 1.0 4.95e-08 0.x5"] + good[50:]
+
+def test_command_charge_needs_start(tmp_path):
+    time, current = firing()
+    record = write_record(tmp_path / "charge.txt", time, [current])
+    for arguments in ([], ["--start"], ["--start", "soon"]):
+        result = run("charge", record, *arguments)
+        assert result.returncode != 0
+        assert "=" not in result.stdout
+
+
+def test_command_release(tmp_path):
+    time, rail, gate = switching([0, 1.2, 0, 1.2, 0] + [0] * 195, step_ns=100)
+    supply = numpy.where(time < 15e-6, 0.3, 1.25e-6)
+    record = write_record(tmp_path / "release.txt", time, [rail, gate, supply])
+    result = run("release", record)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["i_supply_tail = 1.25", "gate_falls = 2"]
+
+
+def good_record(folder, kind):
+    """A record each kind measures, and the arguments it needs."""
+    if kind == "hold":
+        time, rail, gate = discharge(fall_ns=611)
+        return write_record(folder / "good.txt", time, [rail, gate]), []
+    if kind == "release":
+        time, rail, gate = switching([0, 1.2, 0] + [0] * 197)
+        return write_record(folder / "good.txt", time, [rail, gate, 1e-6 + 0.0 * time]), []
+    time, current = firing()
+    return write_record(folder / "good.txt", time, [current]), ["--start", "1e-7"]
+
+
+def broken_records(folder, kind):
+    record, arguments = good_record(folder, kind)
+    good = record.read_text().splitlines()
+
+    garbled, nan = good[50].split(), good[50].split()
+    garbled[-1], nan[1] = "0.x5", "nan"
     unordered = good[:50] + [good[40]] + good[50:]
-    nan = good[:50] + ["4.95e-08 nan 4.95e-08 0.5"] + good[50:]
     columns = [line + " 0.0 0.0" for line in good]
     return {
         "missing":   folder / "absent.txt",
-        "garbled":   garbled,
+        "garbled":   good[:50] + [" ".join(garbled)] + good[51:],
         "unordered": unordered,
-        "nan":       nan,
+        "nan":       good[:50] + [" ".join(nan)] + good[51:],
         "columns":   columns,
         "short":     good[:5],
-    }
+    }, arguments
 
 
+@pytest.mark.parametrize("kind", ["hold", "release", "charge"])
+def test_command_reads_good_record(tmp_path, kind):
+    record, arguments = good_record(tmp_path, kind)
+    result = run(kind, record, *arguments)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("kind", ["hold", "release", "charge"])
 @pytest.mark.parametrize("case", ["missing", "garbled", "unordered", "nan", "columns", "short"])
-def test_command_rejects_bad_record(tmp_path, case):
-    record = broken_records(tmp_path)[case]
+def test_command_rejects_bad_record(tmp_path, case, kind):
+    records, arguments = broken_records(tmp_path, kind)
+    record = records[case]
     if isinstance(record, list):
         path = tmp_path / f"{case}.txt"
         path.write_text("\n".join(record) + "\n")
         record = path
-    result = run("hold", record)
+    result = run(kind, record, *arguments)
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert len(result.stderr.strip().splitlines()) == 1, result.stderr
