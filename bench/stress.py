@@ -31,6 +31,8 @@ RISES   = [2, 10]
 DUT        = "x_dut"
 LOADS      = ["x_load"]
 STEERING   = "pad_steer"
+DRIVER     = "clamp_driver"
+RAILS      = ("vdd", "vss")
 MIN_POINTS = 100
 
 # ----------------------------------------------------------------------------
@@ -146,7 +148,8 @@ def flatten(subcircuits, lines, prefix="", ports=None, cell=""):
             if len(flat) != len(TERMINALS[model]):
                 raise StressError(f"{path} has {len(flat)} nodes, {model} takes {len(TERMINALS[model])}")
             devices.append({"cell": cell, "path": path, "model": model,
-                            "nodes": dict(zip(TERMINALS[model], flat)), "parameters": parameters})
+                            "nodes": dict(zip(TERMINALS[model], flat)), "parameters": parameters,
+                            "ports": ports})
         elif model is not None:
             raise StressError(f"{path} instantiates {model}, which no netlist defines")
     return devices
@@ -353,6 +356,23 @@ def write_table(rows, cpu_seconds, runs):
 # Main
 # ----------------------------------------------------------------------------
 
+def rail_facing(devices, cell=DRIVER):
+    """MOS devices of a cell with drain or source on one of the cell's rails."""
+    facing = []
+    for device in devices:
+        if device["cell"] != cell or not device["model"].startswith("sg13_lv_"):
+            continue
+        rails = {device["ports"][port] for port in RAILS if port in device["ports"]}
+        nodes = device["nodes"]
+        if nodes["d"] != nodes["s"] and {nodes["d"], nodes["s"]} & rails:
+            facing.append(device)
+    return facing
+
+
+def short_name(device):
+    return device["path"].rsplit(".", 1)[-1]
+
+
 def steering_summary(devices, record):
     """Largest steering vds by type and oxide, for comparison with hbm_pad."""
     figures = {"steer_nmos_vds": 0.0, "steer_pmos_vds": 0.0, "steer_oxide": 0.0}
@@ -384,6 +404,7 @@ def main():
             raise StressError(f"{bench} holds other devices than {next(iter(BENCHES))}")
         nodes = sorted({node for device in devices for pairs in quantities(device).values()
                         for pair in pairs for node in pair if node != "0"})
+        driver = rail_facing(devices)
 
         for corner in corners:
             for zap in zaps:
@@ -398,9 +419,13 @@ def main():
                             stresses.setdefault((device["path"], stress), []).append(
                                 (*peak(record, pairs), (bench, corner["name"], zap, rise)))
                     summary = steering_summary(devices, record)
+                    summary.update({f"{short_name(device)}_vds": peak(record, quantities(device)["vds"])[0]
+                                    for device in driver})
                     print(f"{bench:8s} {corner['name']:8s} zap {zap:+5d} rise {rise:2d}: "
                           + ", ".join(f"{name}={value:.4f}" for name, value in summary.items()), flush=True)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if not driver:
+        raise StressError(f"no {DRIVER} device faces its rails")
     cpu_seconds = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
 
     rows = table_rows(devices, stresses)
@@ -410,6 +435,13 @@ def main():
     for row in sorted(rows, key=lambda row: float(row["margin_v"]) if row["margin_v"] else float("inf"))[:8]:
         print(f"{row['device']:28s} {row['stress']:6s} {row['peak_v']} V against {row['limit_v']} V, "
               f"margin {row['margin_v']} V ({row['bench']} {row['corner']} zap {row['zap_v']} rise {row['rise_ns']})")
+    # the driver's devices on its rails, in the zap into VDD alone
+    for device in driver:
+        value, at, (bench, corner, zap, rise) = worst([result for result in stresses[device["path"], "vds"]
+                                                       if result[2][0] == "hbm_vdd"])
+        bound = limit(device, "vds")[0]
+        print(f"{DRIVER} {short_name(device):6s} vds {value:.4f} V in hbm_vdd ({corner}, rise {rise}) "
+              f"against BVDSS {bound:g} V, margin {bound - value:.4f} V")
     for row in over:
         print(f"OVER {row['device']} {row['stress']} {row['peak_v']} V against {row['limit_v']} V "
               f"in {row['zaps_over']} of {row['zaps']} zaps")

@@ -120,6 +120,33 @@ def test_steering_nodes_of_the_cell():
     assert devices["x_load"]["nodes"]["g"] == "core"
     assert "x_decap" not in devices
 
+DRIVER_CASE = """
+.subckt clamp_driver VDD VSS TRIG GATE
+XP1 n1 TRIG VDD VDD sg13_lv_pmos w=1u l=0.2u
+XN1 n1 TRIG VSS VSS sg13_lv_nmos w=1u l=1u
+XT  n1 GATE n2 VSS sg13_lv_nmos w=1u l=1u
+XS  VDD VDD VDD VDD sg13_lv_pmos w=1u l=1u
+XN3 GATE n1 VSS VSS sg13_lv_nmos w=1u l=0.26u
+XC  n1 VSS cap_cmim w=10u l=10u
+.ends
+x_core rail 0 trig gate clamp_driver
+"""
+
+
+def test_driver_devices_facing_the_rails():
+    subcircuits, top = stress.read_netlists([DRIVER_CASE])
+    devices = stress.flatten(subcircuits, top)
+    facing = [stress.short_name(device) for device in stress.rail_facing(devices)]
+    assert facing == ["XP1", "XN1", "XN3"]
+
+
+def test_driver_of_the_bench_faces_both_rails():
+    elements, _ = stress.bench_parts("hbm_vdd")
+    facing = stress.rail_facing(stress.ip_devices(elements))
+    sources = {(device["model"], device["nodes"]["s"]) for device in facing}
+    assert ("sg13_lv_nmos", "x_dut.x_clamp.vss_clamp") in sources
+    assert ("sg13_lv_pmos", "x_dut.x_clamp.vdd_clamp") in sources
+
 # ----------------------------------------------------------------------------
 # Worst zap
 # ----------------------------------------------------------------------------
