@@ -4,19 +4,15 @@
 # ============================================================================
 import csv
 import pathlib
-import re
-import subprocess
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import kit
+sys.path.insert(0, str(ROOT / "bench"))
+from signoff_runs import row_limits, simulate, verdict, view
 
 CONFIG  = "bench/crossings.toml"
-LIMITS  = [ROOT / "signoff/ain_esd.limits.toml", ROOT / "signoff/ain_esd.toml"]
 RESULTS = ROOT / "doc/crossings.csv"
-RUNS    = ROOT / "build/signoff"
+RUNS    = ROOT / "build/crossings"
 
 CORNERS = ["ss_cold_bcs", "ff_hot_low_wcs", "ss_hot_wcs", "ff_cold_bcs"]
 
@@ -28,77 +24,8 @@ BENCHES = {
 }
 
 # ----------------------------------------------------------------------------
-# Limits of the binding rows, by figure
+# Main
 # ----------------------------------------------------------------------------
-
-def row_limits():
-    """Map BENCH.FIGURE to the binding rows, locked and own, that judge it."""
-    limits = {}
-    for path in LIMITS:
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            if not row.get("stretch"):
-                limits.setdefault(row["figure"], []).append(row)
-    return limits
-
-
-def case_values(case):
-    """Condition values of a run folder name such as rise_2.0_zap_-2000.0."""
-    words = case.split("_") if case != "nominal" else []
-    return {name: float(value) for name, value in zip(words[::2], words[1::2])}
-
-
-def applies(row, corner, case):
-    if "corners" in row and corner not in row["corners"]:
-        return False
-    for name, value in case_values(case).items():
-        allowed = row.get("at", {}).get(name, value)
-        if value not in (allowed if isinstance(allowed, list) else [allowed]):
-            return False
-    return True
-
-
-def verdict(limits, corner, bench, case, figure, value):
-    missed = [row["name"] for row in limits.get(f"{bench}.{figure}", [])
-              if applies(row, corner, case)
-              and (value < row.get("min", -float("inf")) or value > row.get("max", float("inf")))]
-    return "missed " + " ".join(missed) if missed else ""
-
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-
-def simulate(bench, corner):
-    """Run one bench at one crossing and return {case: {figure: value}}."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *BENCHES[bench]]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-
-    # signoff sim also exits 1 for a missed row, which this record keeps
-    missed = re.search(r"(?m)^row \w+, missed", done.stdout)
-    unmeasured = re.search(r"(?m)^row \w+, not measured", done.stdout)
-    if done.returncode != 0 and (not missed or unmeasured):
-        raise RuntimeError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-
-    spec = RUNS / f"crossings.sim.{bench}/spec"
-    cases = {}
-    for folder in sorted((spec / bench).glob(f"{corner}*")):
-        figures = {}
-        for log in ("run.log", "post.log"):
-            if (folder / log).is_file():
-                figures.update(kit.figures((folder / log).read_text()))
-        if not figures:
-            raise RuntimeError(f"{folder} printed no figure")
-        cases[folder.name[len(corner):].strip("_") or "nominal"] = figures
-    if not cases:
-        raise RuntimeError(f"{bench} at {corner} left no run folder")
-    return cases
-
-
-def view():
-    """Cells simulated from their layout, as the configuration lists them."""
-    config = tomllib.loads((ROOT / "signoff/ain_esd.toml").read_text())
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    return "extracted " + " ".join(drawn) if drawn else "schematic"
-
 
 def main():
     limits = row_limits()
@@ -106,7 +33,7 @@ def main():
     records = []
     for corner in CORNERS:
         for bench in BENCHES:
-            for case, figures in simulate(bench, corner).items():
+            for case, figures in simulate(CONFIG, bench, corner, BENCHES[bench], RUNS / bench).items():
                 for figure, value in figures.items():
                     records.append([corner, bench, case, figure, f"{value:.5g}", netlist,
                                     verdict(limits, corner, bench, case, figure, value)])
