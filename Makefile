@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep crossings stress curves tlp pad-cap zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep crossings header-sweep stress curves tlp pad-cap zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -75,6 +75,15 @@ build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	python3 layout/merge_fingers.py $< $@
 
 # ----------------------------------------------------------------------------
+# Inputs of the sign-off configurations
+# ----------------------------------------------------------------------------
+
+# Every target that runs signoff/ain_esd.toml or signoff/clamp_core.toml needs
+# the netlists, the drawn cells and the merged BigFET that they read.
+CONFIG_INPUTS = $(CELLS:%=$(NETLIST)/%.spice) $(LAYOUT_CELLS:%=build/gds/%.gds) \
+                $(MERGED_CELLS:%=build/merged/%.spice)
+
+# ----------------------------------------------------------------------------
 # Bus resistance against an rc extraction, recorded outside CI
 # ----------------------------------------------------------------------------
 
@@ -105,8 +114,19 @@ sweep:
 # Corner crossings, recorded in doc/
 # ----------------------------------------------------------------------------
 
-crossings: netlist layout extracted
+crossings: $(CONFIG_INPUTS)
 	python3 bench/crossings.py
+
+# ----------------------------------------------------------------------------
+# Release against header resistance, recorded in doc/
+# ----------------------------------------------------------------------------
+
+# HEADER_CORNERS limits a run to the corners it names, and the record then
+# holds only those.
+HEADER_CORNERS ?=
+
+header-sweep: $(CONFIG_INPUTS)
+	python3 bench/header_sweep.py $(HEADER_CORNERS:%=--corner %)
 
 # ----------------------------------------------------------------------------
 # Device stress table, recorded in doc/
@@ -121,7 +141,7 @@ stress: netlist
 
 CURVE_CORNERS = tt,ss_hot
 
-curves: netlist layout extracted
+curves: $(CONFIG_INPUTS)
 	MODEL_CURVE=1 signoff sim signoff/ain_esd.toml model --corner $(CURVE_CORNERS) --out build/curves -j 2
 	python3 model/plot_curves.py build/curves doc/rail_peak_curve.csv doc/plots/rail_peak_curve.png \
 	  --corners $(CURVE_CORNERS)
@@ -144,7 +164,7 @@ tlp: $(TLP_INPUTS)
 # Added pad capacitance, recorded in the datasheet
 # ----------------------------------------------------------------------------
 
-pad-cap: netlist layout
+pad-cap: $(CONFIG_INPUTS)
 	signoff sim signoff/ain_esd.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at vdd=1.32 \
 	  --out build/pad_cap -j 1
 
@@ -152,7 +172,7 @@ pad-cap: netlist layout
 # Whole-IP zap, tests and sign-off
 # ----------------------------------------------------------------------------
 
-zap: netlist
+zap: $(CONFIG_INPUTS)
 	signoff sim signoff/ain_esd.toml hbm_pad --corner tt
 
 test: netlist
@@ -161,7 +181,7 @@ test: netlist
 CONFIGS = signoff/ain_esd.toml signoff/clamp_core.toml
 
 # Every configuration runs even when an earlier one fails.
-signoff: netlist layout extracted
+signoff: $(CONFIG_INPUTS)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
