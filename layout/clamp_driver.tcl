@@ -51,11 +51,14 @@ proc strips {cx l nf side} {
 # ring and one gate row on top. The bottom of the ring lies on the rail, and
 # the source strips run down to it on Metal2. Without a bottom gate row the
 # generator leaves the ring 0.25 um from the gates, inside the 0.3 um pSD
-# rules, so set_y_to_guard moves it out by 0.18 um.
-proc mos {name type w l nf cx cy} {
+# rules, so set_y_to_guard moves it out by 0.18 um. A cover under 100 %
+# shortens the gate contact row and its vias to clear the end contacts of a
+# long single finger.
+proc mos {name type w l nf cx cy {cover 100}} {
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
-        guard 1 botc 0 set_y_to_guard 0.4 conn_gates [expr {$nf > 1}]
+        guard 1 botc 0 set_y_to_guard 0.4 conn_gates [expr {$nf > 1}] \
+        polycov $cover viagate $cover
     place $name $cx $cy
     foreach x [strips $cx $l $nf s] {
         rect m2 [expr {$x - 0.1}] 2.4 [expr {$x + 0.1}] [expr {$cy - $w / 2.0 + 0.1}]
@@ -95,22 +98,22 @@ cellname delete (UNNAMED)
 # Capacitors
 # ----------------------------------------------------------------------------
 # No single MIM may exceed 5625 um2 (MIM.g), so CB is drawn as two parallel
-# parts of 4888 and 1512 um2. Their Metal5 plates abut into one GATE plate
-# over all transistors, and their top plates are VDD. CN2 and CN1 sit at the
-# top right with their Metal5 plates on VSS.
+# parts of 4648.8 and 1751.2 um2. Their Metal5 plates abut into one GATE
+# plate over all transistors, and their top plates are VDD. CN1 and CN2 are
+# stacked above CBB with their Metal5 plates on VSS.
 
 box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim CBA w 52 l 94   wmax 0 lmax 0
+magic::gencell sg13g2::cap_cmim CBA w 52 l 89.4  wmax 0 lmax 0
 box values 53.2 0 53.2 0
-magic::gencell sg13g2::cap_cmim CBB w 40 l 37.8 wmax 0 lmax 0
-box values 54.0 54.0 54.0 54.0
-magic::gencell sg13g2::cap_cmim CN2 w 40 l 40   wmax 0 lmax 0
-box values 84.0 41.4 84.0 41.4
-magic::gencell sg13g2::cap_cmim CN1 w 10 l 10
+magic::gencell sg13g2::cap_cmim CBB w 40 l 43.78 wmax 0 lmax 0
+box values 74.0 46.4 74.0 46.4
+magic::gencell sg13g2::cap_cmim CN1 w 20 l 20
+box values 74.0 69.0 74.0 69.0
+magic::gencell sg13g2::cap_cmim CN2 w 20 l 20
 
 # The top plates of the CB parts are 1.6 um apart, under the TopMetal1
 # spacing, so they are joined across the gap.
-rect m6                           52.4  0.8 54.0 38.2
+rect m6                           52.4  0.8 54.0 44.18
 
 # ----------------------------------------------------------------------------
 # Hold resistor
@@ -128,14 +131,16 @@ place R2 47.2 20.0
 # ----------------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------------
-# Each cy puts the bottom of the guard ring on the rail top at 2.6.
-#          name type  w    l    nf  cx     cy
+# In the bottom row each cy puts the bottom of the guard ring on the rail
+# top at 2.6. The 40 um channel of MN1 does not fit there, so it lies in a
+# row of its own between the N2 track and R2.
+#          name type  w    l    nf  cx     cy     cover
 
 mos        MP3  pmos  5    0.2  60  20.0   5.695
-mos        MP1  pmos  5    0.2  12  42.82  5.695
-mos        MN1  nmos  1    0.26 1   55.5   3.695
-mos        MN2  nmos  4    0.13 8   60.8   5.195
+mos        MP1  pmos  5    0.2  8   41.66  5.695
+mos        MN2  nmos  4    0.13 4   60.8   5.195
 mos        MN3  nmos  5    0.26 1   66.0   5.695
+mos        MN1  nmos  0.3  40   1   71.5  14.5    90
 
 # ----------------------------------------------------------------------------
 # Rails
@@ -168,38 +173,52 @@ gates  66.0 5.695 5 0.26 1  11.0 65.6 66.4
 # First stage and MN2
 # ----------------------------------------------------------------------------
 
-drains 42.82 5.695 5 0.2  12 {via2 via3}
-rect m4                           39.18  3.285 46.46  7.915
-drains 55.5  3.695 1 0.26 1  {via2 via3}
-drains 60.8  5.195 4 0.13 8  {via2 via3}
-rect m4                           58.6   3.285 63.0   6.915
+drains 41.66 5.695 5 0.2  8  {via2 via3}
+rect m4                           39.18  3.285 44.14  7.915
+drains 60.8  5.195 4 0.13 4  {via2 via3}
+rect m4                           59.62  3.285 61.98  6.915
 
-gates  42.82 5.695 5 0.2  12 9.2  39.14 46.7
-gates  55.5  3.695 1 0.26 1  9.2  55.3  55.7
-gates  60.8  5.195 4 0.13 8  7.9  56.5  63.6
+gates  41.66 5.695 5 0.2  8  9.2  39.14 46.7
+gates  60.8  5.195 4 0.13 4  7.9  56.5  63.6
+
+# ----------------------------------------------------------------------------
+# Release device MN1
+# ----------------------------------------------------------------------------
+# MN1 has one contact at each end of its 40 um channel. The generator's pads
+# there are below the minimum metal area, so they are grown away from the
+# gate row. The source pad also ties the guard ring, and the generator's
+# source strip runs down to the VSS rail on Metal2.
+
+rect m1                           51.16 14.15 51.46 14.6
+via  {via2}                       51.21 14.2  51.41 14.6
+rect m1                           91.54 14.15 92.2  14.6
 
 # ----------------------------------------------------------------------------
 # TRIG
 # ----------------------------------------------------------------------------
 
 rect m3                           46.7   8.165 55.7   9.2
+rect m2                           54.3   8.3  54.7  14.75
+via  {via2}                       54.4   8.45 54.6   8.9
 
 # ----------------------------------------------------------------------------
 # N1
 # ----------------------------------------------------------------------------
-# From the MP1 drains along Metal4 to MN1 and up to the MN2 gate strap, then
-# on Metal3 to the CN1 top plate, which comes left over its own island.
+# From the MP1 drains along Metal4 up to the MN2 gate strap, then on Metal3
+# past the MN1 drain to the CN1 top plate, which comes left over its own
+# island.
 
-rect m4                           46.46  3.285 57.1   4.58
+rect m4                           44.14  3.285 57.1   4.58
 rect m4                           56.5   3.285 57.1   7.9
 via  {via3}                       56.6   7.25  57.0   7.65
-rect m3                           63.0   7.2   63.6  47.0
-rect m3                           63.0  46.0   83.0  47.0
+rect m3                           51.15 14.2   63.6  14.6
+rect m3                           63.0   7.2   63.6  57.5
+rect m3                           63.0  56.5   73.0  57.5
 
-rect m5                           80.0  45.3   83.2  47.7
-via  {via3 via4}                  80.3  46.1   82.9  46.9
-rect via5                         80.0  45.3   83.2  47.7
-rect m6                           79.6  44.9   84.9  48.1
+rect m5                           70.0  55.8   73.2  58.2
+via  {via3 via4}                  70.3  56.6   72.9  57.4
+rect via5                         70.0  55.8   73.2  58.2
+rect m6                           69.6  55.4   74.9  58.6
 
 # ----------------------------------------------------------------------------
 # N2
@@ -216,11 +235,12 @@ rect m4                           59.5   6.915 60.5  11.0
 rect m2                           93.1  10.0  93.8  20.3
 via  {via2 via3}                  93.2  10.2  93.7  10.8
 
-rect m4                           58.0  11.0  59.0  50.3
-rect m5                           57.2  50.0  59.8  53.2
-via  {via4}                       57.5  50.3  59.5  52.9
-rect via5                         57.2  50.0  59.8  53.2
-rect m6                           56.8  49.6  60.2  54.9
+rect m4                           58.0  11.0  59.0  80.5
+rect m4                           58.0  79.5  73.0  80.5
+rect m5                           70.0  78.4  73.2  81.6
+via  {via4}                       70.3  78.7  72.9  81.3
+rect via5                         70.0  78.4  73.2  81.6
+rect m6                           69.6  78.0  74.9  82.0
 
 # ----------------------------------------------------------------------------
 # VDD to R2 and to the top plates of CB
@@ -228,25 +248,25 @@ rect m6                           56.8  49.6  60.2  54.9
 
 rect m2                            0.6   0.6   1.3  20.3
 
-rect m2                           52.0   0.6  52.8  41.6
-via  {via2 via3}                  52.1  40.0  52.7  41.4
-rect m4                           52.0  39.6  56.0  41.8
-rect m5                           53.8  39.6  56.0  41.8
-via  {via4}                       54.1  39.9  55.7  41.5
-rect via5                         53.8  39.6  56.0  41.8
-rect m6                           52.4  38.2  56.4  42.4
+rect m2                           52.0   0.6  52.8  47.6
+via  {via2 via3}                  52.1  46.0  52.7  47.4
+rect m4                           52.0  45.6  56.0  47.8
+rect m5                           53.8  45.6  56.0  47.8
+via  {via4}                       54.1  45.9  55.7  47.5
+rect via5                         53.8  45.6  56.0  47.8
+rect m6                           52.4  44.18 56.4  48.4
 
 # ----------------------------------------------------------------------------
 # VSS to the bottom plates of CN1 and CN2
 # ----------------------------------------------------------------------------
 
-rect m3                           94.2   0.6  95.0  94.6
-rect m4                           94.2  42.0  95.0  52.0
-via  {via3 via4}                  94.4  42.3  94.8  51.7
-rect m4                           94.2  54.6  95.0  94.6
-rect m4                           54.6  93.6  95.0  94.6
-via  {via3 via4}                  94.4  54.9  94.8  94.3
-via  {via4}                       54.9  93.8  93.9  94.4
+rect m3                           94.2   0.6  95.0  89.6
+rect m4                           94.2  47.0  95.0  67.0
+via  {via3 via4}                  94.4  47.3  94.8  66.7
+rect m4                           94.2  69.6  95.0  89.6
+rect m4                           74.6  88.6  95.0  89.6
+via  {via3 via4}                  94.4  69.9  94.8  89.3
+via  {via4}                       74.9  88.8  93.9  89.4
 
 # ----------------------------------------------------------------------------
 # GATE tab and ports
