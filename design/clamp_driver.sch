@@ -22,7 +22,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1
-w=0.3u
+w=0.6u
 l=40u
 ng=1
 m=1
@@ -114,7 +114,7 @@ T {boost, couples GATE up on a fast edge;
 as Miller capacitance it slows the rail recovery at release} 1775 -262 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=CN1
 w=20u
-l=20u
+l=39.2u
 m=1
 model=cap_cmim
 spiceprefix=X}
