@@ -326,3 +326,109 @@ review of that change, with its own simulations of the netlists.
      - low
      - Tests for one, none and two rppd instances.
      - tests/test_model.py.
+
+3 Powered domain
+================
+
+With every row of the specification met, the clamp was fired from the powered
+state. P1 to P6 came from a reading of the plan's powered-domain sections, each
+rerun on the first-cut driver. The driver was then reworked (design notes on
+the powered turn-on and on the release re-fire), and Q1 to Q3 came from an
+independent review of that rework, which got only the specification, the plan
+and the change and ran its own schematic simulations. P7 came from the notes
+of the model step, and Q4 from ``make crossings`` on the reworked driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Powered firing at ff_hot behind 1 ohm. The rail recovers in 0.1 ns at
+       the release and the trigger fires again every 161 ns, 0.32 A from the
+       supply without end.
+     - high
+     - Slow release. N2 rises through a 250 kOhm rhigh after the hold, the
+       last-stage NMOS is 5 um, and the 9.6 pF boost capacitor limits the
+       rail's recovery as a Miller capacitance.
+     - Rows release_current and release_falls at every corner, both events.
+       ``make header-sweep`` (doc/header_sweep.csv) for 0.05 ohm to open.
+   * - P2
+     - 2 kV into a charged rail, header open or 10 ohm: 3.29 and 3.16 V at
+       tt. Powered +2 kV pad zap: CORE 2.90 to 3.30 V.
+     - high
+     - N2 held by CN2 through a rail step, a 300 um last stage, a wider
+       first stage and a larger boost. Open and 10 ohm still miss.
+     - Rows powered_rail_peak and powered_gate_peak, both pending with
+       their figures. gate_delay_ns on hbm_vdd and hbm_vdd_powered.
+   * - P3
+     - Powered -2 kV pad zap: 2.86 to 3.01 V across the steering PMOS.
+     - high
+     - A steering cell for both states, not landed yet.
+     - Rows powered_steer_oxide and powered_steer_pmos_vds, pending.
+   * - P4
+     - Crossings: hold of 623 ns leaves CORE at 2.30 V in the HBM tail.
+     - high
+     - Hold on N1 sized for at least 1 us at every crossing (CN1 1.18 pF,
+       MN1 0.6 um by 40 um), then the slow release of P1.
+     - Rows hold and hold_tail at every corner, ``make crossings``.
+   * - P5
+     - LVS of a drawn pad cell against a schematic that holds undrawn
+       junction slices and estimated resistors.
+     - medium
+     - Open. It belongs to the step that draws the pad cells.
+     - No run yet.
+   * - P6
+     - ``make zap`` stopped on a fresh clone, since build/gds and
+       build/merged were missing.
+     - medium
+     - Every target that runs a configuration depends on what the
+       configuration reads.
+     - CI runs ``make clean zap`` before ``make check``.
+   * - P7
+     - The driver's first-stage and last-stage NMOS reach 1.825 V drain to
+       source in hbm_vdd at ss_hot, 0.175 V under BVDSS, and no table held
+       them.
+     - low
+     - The stress table now lists the driver's devices on its rails.
+     - ``make stress`` (doc/stress.csv).
+   * - Q1
+     - hbm_pad_powered, +2 kV, 1 ohm header, tt, rise 2 ns. N1 stays below
+       0.15 V for 0.8 ns because MP1 charges the hold capacitor with little
+       overdrive, N2 is coupled up by the 300 um MP3, and CORE reaches
+       2.96 V. Every header misses powered_secondary_vds.
+     - high
+     - Not mended. The fix is a turn-on path that does not wait for the hold
+       capacitor, for example a second pull-down on N2 or a series element
+       between N1 and its capacitor. rppd of 10 kOhm alone brought the case
+       to 1.88 V but not the 10 ns edge (2.72 V).
+     - Rows powered_gate_peak, powered_secondary_vds and
+       powered_steer_nmos_vds, pending.
+   * - Q2
+     - Powered +2 kV pad zap at the ff_cold_bcs crossing behind 10 ohm. GATE
+       falls below half the rail 887 ns after the zap, and CORE returns to
+       2.03 to 2.06 V.
+     - medium
+     - The hold capacitor and release device were enlarged afterwards (CN1
+       0.6 to 1.18 pF, MN1 0.3 to 0.6 um wide). Not rerun at that case.
+     - Row powered_secondary_vds, pending.
+   * - Q3
+     - ff_hot, 1 ohm, the supply stepped from 1.08 to 1.32 V in 10 ns after
+       5 us at 1.08 V. The clamp fires, draws 297 mA for 0.28 us (73 nC) and
+       releases cleanly. A 100 ns edge does not fire it.
+     - low
+     - None in the circuit. The datasheet limits supply steps of 0.24 V to
+       edges slower than 100 ns.
+     - Datasheet, operating conditions.
+   * - Q4
+     - ramp at the ff_hot_low_wcs crossing (ff, 85 C, 1.08 V, res and cap
+       wcs). With MN1 0.3 um by 40 um and CN1 0.6 pF the first stage tripped
+       on the 5 us ramp and the BigFET drew 120 mA.
+     - high
+     - MN1 widened to 0.6 um and CN1 raised to 1.18 pF, 0.071 mA at that
+       crossing on the schematic.
+     - ``make crossings`` (doc/crossings.csv).
