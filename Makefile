@@ -124,9 +124,10 @@ crossings: $(CONFIG_INPUTS)
 # HEADER_CORNERS limits a run to the corners it names, and the record then
 # holds only those.
 HEADER_CORNERS ?=
+HEADER_JOBS    ?= 4
 
 header-sweep: $(CONFIG_INPUTS)
-	python3 bench/header_sweep.py $(HEADER_CORNERS:%=--corner %)
+	python3 bench/header_sweep.py --jobs $(HEADER_JOBS) $(HEADER_CORNERS:%=--corner %)
 
 # ----------------------------------------------------------------------------
 # Device stress table, recorded in doc/

@@ -3,6 +3,7 @@
 # header_sweep.py   release of the powered domain against header resistance
 # ============================================================================
 import argparse
+import concurrent.futures
 import csv
 import pathlib
 import sys
@@ -58,6 +59,7 @@ def header_name(value):
 def main():
     parser = argparse.ArgumentParser(prog="header_sweep.py")
     parser.add_argument("--corner", action="append", help="run these corners only (repeatable)")
+    parser.add_argument("--jobs", type=int, default=1, help="signoff sim runs at once, one thread each")
     options = parser.parse_args()
     chosen = options.corner or corners()
     unknown = sorted(set(chosen) - set(corners()))
@@ -67,9 +69,15 @@ def main():
     limits = row_limits()
     netlist = view()
     records = []
+    pairs = [(corner, event) for corner in chosen for event in EVENTS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        futures = {pair: pool.submit(simulate, CONFIG, BENCH, pair[0], runs(pair[1]),
+                                     RUNS / f"{pair[0]}_event_{pair[1]}") for pair in pairs}
+        results = {pair: future.result() for pair, future in futures.items()}
+
     for corner in chosen:
         for event in EVENTS:
-            cases = simulate(CONFIG, BENCH, corner, runs(event), RUNS / f"{corner}_event_{event}")
+            cases = results[(corner, event)]
             expected = len(runs(event)[-1].split(","))
             if len(cases) != expected:
                 raise RuntimeError(f"{corner} event {event}: {len(cases)} runs, {expected} expected")
