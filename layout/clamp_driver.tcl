@@ -107,8 +107,8 @@ magic::gencell sg13g2::cap_cmim CBA w 52 l 89.4  wmax 0 lmax 0
 box values 53.2 0 53.2 0
 magic::gencell sg13g2::cap_cmim CBB w 40 l 43.78 wmax 0 lmax 0
 box values 74.0 46.4 74.0 46.4
-magic::gencell sg13g2::cap_cmim CN1 w 20 l 20
-box values 74.0 69.0 74.0 69.0
+magic::gencell sg13g2::cap_cmim CN1 w 20 l 39.2  wmax 0 lmax 0
+box values 74.0 88.2 74.0 88.2
 magic::gencell sg13g2::cap_cmim CN2 w 20 l 20
 
 # The top plates of the CB parts are 1.6 um apart, under the TopMetal1
@@ -140,7 +140,7 @@ mos        MP3  pmos  5    0.2  60  20.0   5.695
 mos        MP1  pmos  5    0.2  8   41.66  5.695
 mos        MN2  nmos  4    0.13 4   60.8   5.195
 mos        MN3  nmos  5    0.26 1   66.0   5.695
-mos        MN1  nmos  0.3  40   1   71.5  14.5    90
+mos        MN1  nmos  0.6  40   1   71.5  14.5    90
 
 # ----------------------------------------------------------------------------
 # Rails
@@ -184,12 +184,11 @@ gates  60.8  5.195 4 0.13 4  7.9  56.5  63.6
 # ----------------------------------------------------------------------------
 # Release device MN1
 # ----------------------------------------------------------------------------
-# MN1 has one contact at each end of its 40 um channel. The generator's pads
-# there are below the minimum metal area, so they are grown away from the
-# gate row. The source pad also ties the guard ring, and the generator's
-# source strip runs down to the VSS rail on Metal2.
+# MN1 has one contact at each end of its 40 um channel. The drain pad takes
+# a Via2 onto the N1 strap, whose grown Metal2 gives the pad its minimum
+# area. The source pad is grown on Metal1 to the guard ring, and the
+# generator's source strip runs down to the VSS rail on Metal2.
 
-rect m1                           51.16 14.15 51.46 14.6
 via  {via2}                       51.21 14.2  51.41 14.6
 rect m1                           91.54 14.15 92.2  14.6
 
@@ -198,7 +197,7 @@ rect m1                           91.54 14.15 92.2  14.6
 # ----------------------------------------------------------------------------
 
 rect m3                           46.7   8.165 55.7   9.2
-rect m2                           54.3   8.3  54.7  14.75
+rect m2                           54.3   8.3  54.7  14.9
 via  {via2}                       54.4   8.45 54.6   8.9
 
 # ----------------------------------------------------------------------------
@@ -235,12 +234,12 @@ rect m4                           59.5   6.915 60.5  11.0
 rect m2                           93.1  10.0  93.8  20.3
 via  {via2 via3}                  93.2  10.2  93.7  10.8
 
-rect m4                           58.0  11.0  59.0  80.5
-rect m4                           58.0  79.5  73.0  80.5
-rect m5                           70.0  78.4  73.2  81.6
-via  {via4}                       70.3  78.7  72.9  81.3
-rect via5                         70.0  78.4  73.2  81.6
-rect m6                           69.6  78.0  74.9  82.0
+rect m4                           58.0  11.0  59.0  99.7
+rect m4                           58.0  98.7  73.0  99.7
+rect m5                           70.0  97.6  73.2 100.8
+via  {via4}                       70.3  97.9  72.9 100.5
+rect via5                         70.0  97.6  73.2 100.8
+rect m6                           69.6  97.2  74.9 101.2
 
 # ----------------------------------------------------------------------------
 # VDD to R2 and to the top plates of CB
@@ -260,13 +259,13 @@ rect m6                           52.4  44.18 56.4  48.4
 # VSS to the bottom plates of CN1 and CN2
 # ----------------------------------------------------------------------------
 
-rect m3                           94.2   0.6  95.0  89.6
-rect m4                           94.2  47.0  95.0  67.0
-via  {via3 via4}                  94.4  47.3  94.8  66.7
-rect m4                           94.2  69.6  95.0  89.6
-rect m4                           74.6  88.6  95.0  89.6
-via  {via3 via4}                  94.4  69.9  94.8  89.3
-via  {via4}                       74.9  88.8  93.9  89.4
+rect m3                           94.2   0.6  95.0 108.8
+rect m4                           94.2  47.0  95.0  86.2
+via  {via3 via4}                  94.4  47.3  94.8  85.9
+rect m4                           94.2  88.8  95.0 108.8
+rect m4                           74.6 107.8  95.0 108.8
+via  {via3 via4}                  94.4  89.1  94.8 108.5
+via  {via4}                       74.9 108.0  93.9 108.6
 
 # ----------------------------------------------------------------------------
 # GATE tab and ports

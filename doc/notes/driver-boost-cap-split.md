@@ -7,4 +7,4 @@ The revised schematic of clamp_driver gives its boost capacitor CB as one cap_cm
 MIM.g is a per-device limit of the process. The generator's default wmax and lmax of 30 um are lifted with `wmax 0 lmax 0`, so nothing in the flow stops a larger plate before DRC.
 
 ## Fix
-layout/clamp_driver.tcl draws CB as two parallel MIMs, CBA of 52 by 89.4 um and CBB of 40 by 43.78 um, which add up to 6400 um2. Their Metal5 plates abut into one GATE plate and their top plates are joined on TopMetal1. signoff's LVS merges the two parallel capacitors and compares their summed area, so CB matches the schematic exactly. The split adds about 130 um of MIM perimeter, about 5 fF at the sidewall term of the kit's cap_cmim model (0.04 fF/um), which is 0.05 % of CB. The L-shaped outline of the two parts leaves room above CBB for CN1 and CN2 (20 by 20 um each), stacked, which keeps the cell at 95.2 by 90.6 um.
+layout/clamp_driver.tcl draws CB as two parallel MIMs, CBA of 52 by 89.4 um and CBB of 40 by 43.78 um, which add up to 6400 um2. Their Metal5 plates abut into one GATE plate and their top plates are joined on TopMetal1. signoff's LVS merges the two parallel capacitors and compares their summed area, so CB matches the schematic exactly. The split adds about 130 um of MIM perimeter, about 5 fF at the sidewall term of the kit's cap_cmim model (0.04 fF/um), which is 0.05 % of CB. The L-shaped outline of the two parts leaves room above CBB for CN1 (20 by 39.2 um) and CN2 (20 by 20 um), stacked, which keeps the cell 95.2 um wide; they make it 109.4 um high, where CBA alone would take 90.6 um.
