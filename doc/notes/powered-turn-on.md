@@ -15,6 +15,7 @@ The driver was reworked so that each stage moves toward firing on a rail step fr
 | 1 | last-stage NMOS 0.3 um by 8 um, no CH, MP1 60 um, CN2 3 pF, CB 5.4 pF | 2.41 | | ramp supply current 7.7 mA at ff_hot, clamp leakage 1.94 uA at ff_hot |
 | 2 | hold moved to N2 (1 MOhm rhigh, CN2 0.6 pF), MN2 32 um, MP3 300 um, CB 9.6 pF | 2.40 | | clamp leakage 2.40 uA at ff_hot, since MN2 leakage through the resistor leaves N2 below VDD |
 | 3 | as 2 with 250 kOhm, CN2 2.4 pF and MN1 1 um | 2.41 | | ramp supply current 1.48 mA at ff_cold, hold 812 ns at ss_hot |
-| 4 (built) | hold back on N1 (CN1 0.6 pF, MN1 0.3 um by 40 um), N2 timer 250 kOhm with CN2 0.6 pF, MN2 16 um, MP3 300 um, CB 9.6 pF | 2.69 | 2.58 | none on the locked rows |
+| 4 | hold back on N1 (CN1 0.6 pF, MN1 0.3 um by 40 um), N2 timer 250 kOhm with CN2 0.6 pF, MN2 16 um, MP3 300 um, CB 9.6 pF | 2.69 | 2.58 | the first stage trips on the 5 us ramp at the ff_hot_low_wcs crossing (120 mA, make crossings) |
+| 5 (built) | as 4 with CN1 1.18 pF and MN1 0.6 um by 40 um | see the datasheet | | none on the locked rows |
 
-Attempt 4 meets every locked row at the schematic corners tried (peak supply current in the 5 us ramp 0.056 mA at ff_hot, clamp leakage 1.79 uA at ff_cold and 85 C, hold over 2 us at ss_hot, ff_hot and the ff_cold_bcs crossing) and the powered rail behind 1 ohm (2.01 V). The charged rail with the header open or behind 10 ohm stays above 2.4 V. Every lever that brought it lower cost ramp_current or clamp_leakage, which are the specification's rows, so those two cases stand in signoff/pending with the figures of the sign-off run.
+Attempt 5 meets every locked row at the schematic corners tried (the sign-off run and make crossings, quoted in the datasheet) and the powered rail behind 1 ohm. The charged rail with the header open or behind 10 ohm stays above 2.4 V. Every lever that brought it lower cost ramp_current or clamp_leakage, which are the specification's rows, so those two cases stand in signoff/pending with the figures of the sign-off run.
