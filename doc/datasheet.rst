@@ -159,6 +159,11 @@ The corners pair the trigger's passives with the transistor extremes.
 4 ESD ratings
 =============
 
+Note that sections 4 to 6 and 10 give the figures of the previous clamp
+driver. The driver was reworked for the powered domain (README, section
+Powered domain, gives the new figures and their runs), and these sections are
+to be regenerated from the next CI run.
+
 The figures of sections 4 to 6 come from the CI run of ``signoff run
 signoff/ain_esd.toml`` (``make check`` on a clean clone) that this datasheet
 was written from. The trigger, driver and BigFET are extracted and the pad

@@ -2,7 +2,7 @@
 
 ain_esd is the ESD protection of one analog input pad and its 1.2 V supply domain on IHP SG13G2, built from sg13_lv transistors and the kit's passives. It serves a wearable biopotential front end whose analog domain is power-gated many times a second, so the rail clamp must stay off through every wake-up and the pad must leak little.
 
-The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage inverter chain with a slow-release hold node drives the gate, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS units to VDD and two-high NMOS units to VSS (upper gate on VDD) steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
+The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage driver drives the gate: its first stage holds for at least 1 us on a capacitor released by a weak long NMOS, its second stage lets go slowly through a 250 kOhm rhigh, and a 9.6 pF boost capacitor from VDD to GATE both speeds the turn-on from a charged rail and slows the rail's recovery at release, so a powered firing ends once, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS units to VDD and two-high NMOS units to VSS (upper gate on VDD) steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
 
 The trigger, driver and BigFET are drawn in Magic and pass DRC and LVS. Every rail clamp figure below is simulated on their extracted netlists, while the pad cells are simulated from their schematics with estimated series resistance.
 
@@ -52,6 +52,24 @@ The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.
 
 The shortest bench of each block was also run once outside CI at four corner crossings that the locked corners leave out (`make crossings`, doc/crossings.csv, extracted core and schematic pad): slow and cold with the shortest trigger constant, fast and hot at 1.08 V with the longest, and each process against the opposite passives. Two figures missed a row there: at +2 kV with the 2 ns edge, CORE reached 2.302 V (ff, -20 C, res and cap bcs) and 2.088 V (ss, -20 C, bcs) against the 2.0 V of secondary_vds, after the hold released with the HBM tail still flowing. Both stand in signoff/pending. The lowest hold was 623 ns (ff, -20 C, bcs), and the highest ramp current 0.199 mA (ff, 85 C, 1.08 V, wcs).
 
+### 1.1 Powered domain
+
+The driver was reworked so that the clamp fires from a powered domain and lets go of it again (design notes "Clamp fired late from a charged rail" and "Powered firing that never ends"). The figures of the table above come from the previous CI run and predate this driver, except where this section gives new ones. The new figures below are from `signoff sim` runs of single benches at the five corners (extracted trigger and BigFET, schematic pad cells, driver as named), and from the recorded targets.
+
+| Figure | Limit | Worst figure | Where | Run |
+|---|---|---|---|---|
+| release_current, supply step and powered pad zap, 1 ohm | at most 2 uA | 1.71 uA | ff_hot | release, schematic driver |
+| release_falls | at most 1 | 1 at every corner | | release, schematic driver |
+| Header sweep, 0.05 ohm to open, corners and crossings | release rows | 1.70 uA, one miss (two falls, open header, ss_cold_bcs) | | make header-sweep, extracted driver |
+| hold and hold_tail | at least 400 / 1000 ns | 2000 ns (whole window) | every corner and crossing | hbm_vdd schematic driver, make crossings extracted |
+| ramp_current | at most 1 mA | 0.066 mA | ff_hot_low_wcs crossing | make crossings, extracted driver |
+| clamp_leakage | at most 2 uA | 1.76 uA | ff_cold at 85 C | leakage, schematic driver |
+| powered_rail_peak, charged rail, header open | at most 2.4 V | 2.72 V, missed | ss_hot, 2 ns | hbm_vdd_powered, extracted driver of the previous sizing |
+| powered_gate_peak, +2 kV, 1 ohm | at most 2.8 V | 3.07 V, missed | ff_cold, 10 ns | hbm_pad_powered, same |
+| powered steering rows, -2 kV | 2.8 / 2.2 V | 3.01 V, missed | ff_cold, 1 ohm | hbm_pad_powered, same |
+
+The missed rows stand in signoff/pending with their reasons. A revised steering cell for the powered state was being worked on and has not landed. The datasheet was not rewritten for this driver. Its sections 4 to 6 and 10 still give the figures of the previous driver and must be regenerated from the next CI run.
+
 ## 2 Use
 
 The main job is the whole-IP zap, 2 kV from the pad to VSS at the typical corner:
@@ -70,6 +88,7 @@ The following targets record results outside CI.
 |---|---|
 | `make sweep` | length sweeps that sized the BigFET and the pad devices (doc/length_sweep.csv, doc/bigfet_options.csv, doc/plots/length_sweep.png) |
 | `make crossings` | the shortest bench of each block at four corner crossings outside the locked set (doc/crossings.csv) |
+| `make header-sweep` | the release bench at headers from 0.05 ohm to open, at the corners and crossings (doc/header_sweep.csv) |
 | `make bus-check` | supply wiring resistance of the drawn BigFET from an rc extraction, against the estimate in rail_clamp.spice |
 | `make plots` | PNG views of the drawn cells (doc/plots/*_layout.png) |
 | `make stress` | peak voltage across every device facing PAD, CORE or the rail, against the process limits (doc/stress.csv) |
