@@ -58,15 +58,15 @@ The driver was reworked so that the clamp fires from a powered domain and lets g
 
 | Figure | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| release_current, supply step and powered pad zap, 1 ohm | at most 2 uA | 1.71 uA | ff_hot | release, schematic driver |
-| release_falls | at most 1 | 1 at every corner | | release, schematic driver |
+| release_current, supply step and powered pad zap, 1 ohm | at most 2 uA | 1.70 uA | ff_hot | CI run, extracted core |
+| release_falls | at most 1 | 1 at every corner | | CI run, extracted core |
 | Header sweep, 0.05 ohm to open, corners and crossings | release rows | 1.70 uA, one miss (two falls, open header, ss_cold_bcs) | | make header-sweep, extracted driver |
 | hold and hold_tail | at least 400 / 1000 ns | 2000 ns (whole window) | every corner and crossing | hbm_vdd schematic driver, make crossings extracted |
 | ramp_current | at most 1 mA | 0.066 mA | ff_hot_low_wcs crossing | make crossings, extracted driver |
-| clamp_leakage | at most 2 uA | 1.76 uA | ff_cold at 85 C | leakage, schematic driver |
-| powered_rail_peak, charged rail, header open | at most 2.4 V | 2.72 V, missed | ss_hot, 2 ns | hbm_vdd_powered, extracted driver of the previous sizing |
-| powered_gate_peak, +2 kV, 1 ohm | at most 2.8 V | 3.07 V, missed | ff_cold, 10 ns | hbm_pad_powered, same |
-| powered steering rows, -2 kV | 2.8 / 2.2 V | 3.01 V, missed | ff_cold, 1 ohm | hbm_pad_powered, same |
+| clamp_leakage | at most 2 uA | 1.75 uA | ff_cold at 85 C | CI run, extracted core |
+| powered_rail_peak, charged rail, header open | at most 2.4 V | 2.80 V, missed | ff_hot, 2 ns | CI run, extracted core |
+| powered_gate_peak, +2 kV, 1 ohm | at most 2.8 V | 3.14 V, missed | ff_cold, 10 ns | CI run, extracted core |
+| powered steering rows, -2 kV | 2.8 / 2.2 V | 3.01 V, missed | ff_cold, 1 ohm | CI run, extracted core |
 
 The missed rows stand in signoff/pending with their reasons. A revised steering cell for the powered state was being worked on and has not landed. The datasheet was not rewritten for this driver. Its sections 4 to 6 and 10 still give the figures of the previous driver and must be regenerated from the next CI run.
 
