@@ -48,12 +48,16 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # Magic stays at its prompt after a failed script, so stdin is closed and the
 # GDS is checked. Each script writes build/mag/CELL.mag and the GDS itself.
-# Cells with poly resistors get their missing implant layers.
+# The kit's device generators echo a box report for every device, tens of
+# thousands of lines for the BigFET, so Magic's output goes to a log that is
+# printed only when the cell fails. Cells with poly resistors get their
+# missing implant layers.
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds build/mag
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	test -s $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \
+	  && test -s $@ || { cat build/gds/$*.log; echo "magic: $* failed, log above" >&2; rm -f $@; exit 1; }
+	@echo "magic: $@ written, log in build/gds/$*.log"
 	$(if $(filter $*,$(RESISTOR_CELLS)),$(PYTHON_EXE) layout/resistor_layers.py $@)
 
 # ----------------------------------------------------------------------------
