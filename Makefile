@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep crossings header-sweep stress curves tlp pad-cap zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep crossings header-sweep supply-step stress curves tlp pad-cap zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -132,6 +132,16 @@ HEADER_JOBS    ?= 4
 
 header-sweep: $(CONFIG_INPUTS)
 	python3 bench/header_sweep.py --jobs $(HEADER_JOBS) $(HEADER_CORNERS:%=--corner %)
+
+# ----------------------------------------------------------------------------
+# Smallest supply step that fires the clamp, recorded in doc/
+# ----------------------------------------------------------------------------
+
+STEP_CORNERS ?=
+STEP_JOBS    ?= 4
+
+supply-step: $(CONFIG_INPUTS)
+	python3 bench/supply_step.py --jobs $(STEP_JOBS) $(STEP_CORNERS:%=--corner %)
 
 # ----------------------------------------------------------------------------
 # Device stress table, recorded in doc/
