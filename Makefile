@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep crossings header-sweep stress curves tlp pad-cap zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep crossings header-sweep bound stress curves tlp pad-cap zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -128,6 +128,16 @@ HEADER_JOBS    ?= 4
 
 header-sweep: $(CONFIG_INPUTS)
 	python3 bench/header_sweep.py --jobs $(HEADER_JOBS) $(HEADER_CORNERS:%=--corner %)
+
+# ----------------------------------------------------------------------------
+# Charged-rail turn-on bound with an ideal gate, recorded in doc/
+# ----------------------------------------------------------------------------
+
+# An analysis only: a behavioural source drives GATE, and no row reads it.
+BOUND_JOBS ?= 2
+
+bound: $(CONFIG_INPUTS)
+	python3 bench/bound.py --jobs $(BOUND_JOBS)
 
 # ----------------------------------------------------------------------------
 # Device stress table, recorded in doc/
