@@ -19,8 +19,11 @@ let i_n     = x_steer:vss#branch
 let i_sec   = x_secondary:vss#branch
 let i_vdd   = -v_supply#branch
 let i_pad   = -v_pad#branch
-let i_clamp = x_trigger:vdd#branch + x_driver:vdd#branch + x_bigfet:vdd#branch
-wrdata leakage.txt i_p i_n i_sec i_vdd i_pad i_clamp
+let i_trigger = x_trigger:vdd#branch
+let i_driver  = x_driver:vdd#branch
+let i_bigfet  = x_bigfet:vdd#branch
+let i_clamp   = i_trigger + i_driver + i_bigfet
+wrdata leakage.txt i_p i_n i_sec i_vdd i_pad i_clamp i_trigger i_driver i_bigfet
 .endc
 
 .end

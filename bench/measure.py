@@ -16,7 +16,7 @@ TAIL         = 0.10
 RELEASE_SPAN = 5e-6
 FALL_BAND    = 0.1
 
-VECTORS = {"hold": 2, "leakage": 6, "charge": 1, "release": 3}
+VECTORS = {"hold": 2, "leakage": 9, "charge": 1, "release": 3}
 
 
 class MeasureError(Exception):
@@ -101,6 +101,17 @@ def gate_delay_ns(time, rail, gate, base=0.0):
     return (turn_on - start) * 1e9
 
 
+def gate_step_delay_ns(time, rail, gate, step):
+    """Delay from the zap's step to GATE passing the rail's level at the step, None if it never does."""
+    if not time[0] < step < time[-1]:
+        raise MeasureError(f"step at {step:g} s lies outside the record, {time[0]:g} to {time[-1]:g} s")
+    start = numpy.interp(step, time, rail)
+    turn_on = first_rise(time, gate, start, after=step)
+    if turn_on is None:
+        return None
+    return (turn_on - step) * 1e9
+
+
 def gate_falls(time, rail, gate):
     """Falls of GATE through half the rail, each from FALL_BAND above to FALL_BAND below."""
     # GATE and the rail both sit at 0 V before a power-up, where solver noise
@@ -148,24 +159,40 @@ def supply_charge(time, current, start):
 # Figures by kind
 # ----------------------------------------------------------------------------
 
-def measure_hold(time, rail, gate):
+def measure_hold(time, rail, gate, step=None):
     """Return the hold figures and any notes for stderr."""
     notes = []
     delay = gate_delay_ns(time, rail, gate, base=rail[0])
     if delay is None:
         notes.append(f"gate did not cross {GATE_ON} V, gate_delay_ns set to the {WINDOW_NS:g} ns window")
         delay = WINDOW_NS
-    return {"hold_ns": hold_ns(time, rail, gate), "gate_delay_ns": delay}, notes
+    figures = {"hold_ns": hold_ns(time, rail, gate), "gate_delay_ns": delay}
+
+    # from a charged rail the turn-on is timed from the zap's step
+    if step is not None:
+        step_delay = gate_step_delay_ns(time, rail, gate, step)
+        if step_delay is None:
+            notes.append(f"gate did not pass the starting rail, gate_step_delay_ns set to the {WINDOW_NS:g} ns window")
+            step_delay = WINDOW_NS
+        figures["gate_step_delay_ns"] = step_delay
+    return figures, notes
 
 
-def measure_leakage(time, i_p, i_n, i_sec, i_vdd, i_pad, i_clamp):
-    p, n, secondary, vdd, pad, clamp = (tail_average(time, current)
-                                         for current in (i_p, i_n, i_sec, i_vdd, i_pad, i_clamp))
+def measure_leakage(time, i_p, i_n, i_sec, i_vdd, i_pad, i_clamp, i_trigger, i_driver, i_bigfet):
+    p, n, secondary, vdd, pad, clamp, trigger, driver, bigfet = (
+        tail_average(time, current)
+        for current in (i_p, i_n, i_sec, i_vdd, i_pad, i_clamp, i_trigger, i_driver, i_bigfet))
+
+    # the parts keep the sign of the clamp total, so they add up to i_clamp
+    sign = 1.0 if clamp >= 0 else -1.0
     return {
         "i_pad":     (abs(p) + abs(n) + abs(secondary)) * 1e9,
         "i_pad_net": pad * 1e9,
         "i_clamp":   abs(clamp) * 1e6,
         "i_total":   (abs(vdd) + abs(pad)) * 1e6,
+        "i_bigfet":  sign * bigfet * 1e6,
+        "i_driver":  sign * driver * 1e6,
+        "i_trigger": sign * trigger * 1e6,
     }, []
 
 
@@ -192,6 +219,7 @@ def main(arguments=None):
     parser.add_argument("kind", choices=MEASURES)
     parser.add_argument("file")
     parser.add_argument("--start", type=float, help="zap start in seconds, for charge")
+    parser.add_argument("--step", type=float, help="zap step in seconds, for the hold of a charged rail")
     options = parser.parse_args(sys.argv[1:] if arguments is None else arguments)
     kind = options.kind
 
@@ -203,6 +231,10 @@ def main(arguments=None):
         extra["start"] = options.start
     elif options.start is not None:
         parser.error(f"{kind} takes no --start")
+    if options.step is not None:
+        if kind != "hold":
+            parser.error(f"{kind} takes no --step")
+        extra["step"] = options.step
 
     try:
         time, vectors = read_record(options.file, VECTORS[kind])

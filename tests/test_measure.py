@@ -48,11 +48,23 @@ def power_up(gate_top=1.8):
     return time_ns * 1e-9, rail, gate
 
 
-def idle(i_p, i_n, i_sec, i_vdd, i_pad, i_clamp):
+def idle(i_p, i_n, i_sec, i_vdd, i_pad, i_trigger, i_driver, i_bigfet):
     """Currents with a large settling step over the first half, then the given values."""
     time = numpy.linspace(0, 10e-6, 1001)
     settling = numpy.where(time < 5e-6, 1e-3, 0.0)
-    return time, [value + settling for value in (i_p, i_n, i_sec, i_vdd, i_pad, i_clamp)]
+    i_clamp = i_trigger + i_driver + i_bigfet
+    values = (i_p, i_n, i_sec, i_vdd, i_pad, i_clamp, i_trigger, i_driver, i_bigfet)
+    return time, [value + settling for value in values]
+
+
+def charged_zap(delay_ns=0.27, rail_v=1.32, step_ns=100):
+    """Rail at rail_v stepping up at step_ns, GATE from 0 V past the rail's start delay_ns later."""
+    time_ns = numpy.arange(0, 200.001, 0.01)
+    rail = numpy.interp(time_ns, [0, step_ns, step_ns + 0.5, 200], [rail_v, rail_v, rail_v + 1.0, rail_v + 0.4])
+    # GATE lies 2 V under the rail at the step, and passes the starting rail delay_ns later
+    gate = numpy.interp(time_ns, [0, step_ns, step_ns + delay_ns, step_ns + 2 * delay_ns, 200],
+                        [0, 0, rail_v, 1.2 * rail_v, 1.2 * rail_v])
+    return time_ns * 1e-9, rail, gate
 
 
 def switching(levels_v, step_ns=100, rail_v=1.2):
@@ -107,6 +119,44 @@ def test_gate_delay_from_powered_rail():
     assert measure.gate_delay_ns(time, rail, gate, base=1.2) == pytest.approx(100 - 25, abs=1e-6)
     figures, notes = measure.measure_hold(time, rail, gate)
     assert figures["gate_delay_ns"] == pytest.approx(100 - 25, abs=1e-6) and not notes
+
+
+@pytest.mark.parametrize("delay_ns", [0.13, 0.41])
+def test_gate_step_delay(delay_ns):
+    time, rail, gate = charged_zap(delay_ns)
+    assert measure.gate_step_delay_ns(time, rail, gate, 100e-9) == pytest.approx(delay_ns, abs=1e-3)
+    figures, notes = measure.measure_hold(time, rail, gate, step=100e-9)
+    assert figures["gate_step_delay_ns"] == pytest.approx(delay_ns, abs=1e-3)
+    assert not [note for note in notes if "starting rail" in note]
+
+
+def test_gate_step_delay_uses_rail_at_step():
+    # a rail sagged to 1.08 V before the step is passed earlier than 1.32 V
+    time, rail, gate = charged_zap(0.3, rail_v=1.32)
+    rail = rail - 0.24
+    assert measure.gate_step_delay_ns(time, rail, gate, 100e-9) == pytest.approx(0.3 * 1.08 / 1.32, abs=1e-3)
+
+
+def test_gate_step_delay_ignores_crossing_before_step():
+    time, rail, gate = charged_zap(0.2)
+    gate[(time > 40e-9) & (time < 50e-9)] = 1.5
+    assert measure.gate_step_delay_ns(time, rail, gate, 100e-9) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_gate_step_delay_without_crossing_is_window():
+    time, rail, gate = charged_zap()
+    gate = numpy.minimum(gate, 1.0)
+    assert measure.gate_step_delay_ns(time, rail, gate, 100e-9) is None
+    figures, notes = measure.measure_hold(time, rail, gate, step=100e-9)
+    assert figures["gate_step_delay_ns"] == 2000
+    assert len([note for note in notes if "starting rail" in note]) == 1
+
+
+@pytest.mark.parametrize("step", [-1e-9, 0.0, 250e-9])
+def test_gate_step_delay_needs_step_inside_record(step):
+    time, rail, gate = charged_zap()
+    with pytest.raises(measure.MeasureError):
+        measure.gate_step_delay_ns(time, rail, gate, step)
 
 
 def test_gate_delay_needs_rail_rise_above_start():
@@ -182,12 +232,30 @@ def test_supply_charge_needs_idle_span(start):
 def test_pad_leakage_sums_magnitudes(sign, steering):
     i_p, i_n = steering
     time, currents = idle(sign * i_p, sign * i_n, sign * 3e-9, sign * -0.31e-6, sign * -4e-9,
-                          sign * 1.3e-6)
+                          sign * 0.02e-6, sign * 0.18e-6, sign * 1.1e-6)
     figures, _ = measure.measure_leakage(time, *currents)
     assert figures["i_pad"] == pytest.approx(25 + 22 + 3, rel=1e-6)
     assert figures["i_pad_net"] == pytest.approx(sign * -4, rel=1e-6)
     assert figures["i_clamp"] == pytest.approx(1.3, rel=1e-6)
     assert figures["i_total"] == pytest.approx(0.31 + 0.004, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_clamp_leakage_split(sign):
+    time, currents = idle(0, 0, 0, 0, 0, sign * 0.04e-6, sign * 0.61e-6, sign * 1.1e-6)
+    figures, _ = measure.measure_leakage(time, *currents)
+    assert figures["i_trigger"] == pytest.approx(0.04, rel=1e-6)
+    assert figures["i_driver"] == pytest.approx(0.61, rel=1e-6)
+    assert figures["i_bigfet"] == pytest.approx(1.1, rel=1e-6)
+    assert figures["i_clamp"] == pytest.approx(1.75, rel=1e-6)
+
+
+def test_clamp_leakage_split_keeps_a_part_against_the_total():
+    # a part that returns current reads negative against the total
+    time, currents = idle(0, 0, 0, 0, 0, -0.05e-6, 0.6e-6, 1.1e-6)
+    figures, _ = measure.measure_leakage(time, *currents)
+    assert figures["i_trigger"] == pytest.approx(-0.05, rel=1e-6)
+    assert figures["i_clamp"] == pytest.approx(1.65, rel=1e-6)
 
 # ----------------------------------------------------------------------------
 # Command line
@@ -205,12 +273,38 @@ def test_command_hold(tmp_path):
     assert figures["gate_delay_ns"] == pytest.approx((1.5 - 0.5) * 137 / 2.3, abs=1e-3)
 
 
+def test_command_hold_from_step(tmp_path):
+    time, rail, gate = charged_zap(0.27)
+    record = write_record(tmp_path / "hbm_vdd_powered.txt", time, [rail, gate])
+    result = run("hold", record, "--step", "100e-9")
+    assert result.returncode == 0, result.stderr
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
+    assert list(figures) == ["hold_ns", "gate_delay_ns", "gate_step_delay_ns"]
+    assert figures["gate_step_delay_ns"] == pytest.approx(0.27, abs=1e-3)
+
+
+def test_command_step_only_for_hold(tmp_path):
+    time, currents = idle(25e-9, -22e-9, 3e-9, -0.31e-6, -4e-9, 0.02e-6, 0.18e-6, 1.1e-6)
+    record = write_record(tmp_path / "leakage.txt", time, currents)
+    for arguments in (["--step", "100e-9"],):
+        result = run("leakage", record, *arguments)
+        assert result.returncode != 0
+        assert "=" not in result.stdout
+    time, rail, gate = charged_zap()
+    record = write_record(tmp_path / "hbm_vdd_powered.txt", time, [rail, gate])
+    for arguments in (["--step"], ["--step", "soon"], ["--step", "300e-9"]):
+        result = run("hold", record, *arguments)
+        assert result.returncode != 0
+        assert "=" not in result.stdout
+
+
 def test_command_leakage(tmp_path):
-    time, currents = idle(25e-9, -22e-9, 3e-9, -0.31e-6, -4e-9, 1.3e-6)
+    time, currents = idle(25e-9, -22e-9, 3e-9, -0.31e-6, -4e-9, 0.02e-6, 0.18e-6, 1.1e-6)
     result = run("leakage", write_record(tmp_path / "leakage.txt", time, currents))
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["i_pad = 50", "i_pad_net = -4", "i_clamp = 1.3",
-                                          "i_total = 0.314"]
+                                          "i_total = 0.314", "i_bigfet = 1.1", "i_driver = 0.18",
+                                          "i_trigger = 0.02"]
 
 
 def test_command_charge(tmp_path):
@@ -247,6 +341,12 @@ def good_record(folder, kind):
     if kind == "release":
         time, rail, gate = switching([0, 1.2, 0] + [0] * 197)
         return write_record(folder / "good.txt", time, [rail, gate, 1e-6 + 0.0 * time]), []
+    if kind == "leakage":
+        time, currents = idle(25e-9, -22e-9, 3e-9, -0.31e-6, -4e-9, 0.02e-6, 0.18e-6, 1.1e-6)
+        return write_record(folder / "good.txt", time, currents), []
+    if kind == "step":
+        time, rail, gate = charged_zap()
+        return write_record(folder / "good.txt", time, [rail, gate]), ["--step", "100e-9"]
     time, current = firing()
     return write_record(folder / "good.txt", time, [current]), ["--start", "1e-7"]
 
@@ -269,14 +369,14 @@ def broken_records(folder, kind):
     }, arguments
 
 
-@pytest.mark.parametrize("kind", ["hold", "release", "charge"])
+@pytest.mark.parametrize("kind", ["hold", "step", "release", "charge", "leakage"])
 def test_command_reads_good_record(tmp_path, kind):
     record, arguments = good_record(tmp_path, kind)
-    result = run(kind, record, *arguments)
+    result = run("hold" if kind == "step" else kind, record, *arguments)
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.parametrize("kind", ["hold", "release", "charge"])
+@pytest.mark.parametrize("kind", ["hold", "step", "release", "charge", "leakage"])
 @pytest.mark.parametrize("case", ["missing", "garbled", "unordered", "nan", "columns", "short"])
 def test_command_rejects_bad_record(tmp_path, case, kind):
     records, arguments = broken_records(tmp_path, kind)
@@ -285,7 +385,7 @@ def test_command_rejects_bad_record(tmp_path, case, kind):
         path = tmp_path / f"{case}.txt"
         path.write_text("\n".join(record) + "\n")
         record = path
-    result = run(kind, record, *arguments)
+    result = run("hold" if kind == "step" else kind, record, *arguments)
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert len(result.stderr.strip().splitlines()) == 1, result.stderr
