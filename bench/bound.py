@@ -38,7 +38,10 @@ def main():
         results = {corner: future.result() for corner, future in futures.items()}
 
     records = []
-    netlist = view()
+    # the deck holds the BigFET alone, behind an ideal gate
+    if "clamp_bigfet" not in view():
+        raise RuntimeError("the BigFET is not simulated from its layout")
+    netlist = "extracted clamp_bigfet, ideal gate"
     for corner in CORNERS:
         peaks = {}
         for case, figures in results[corner].items():
