@@ -89,6 +89,7 @@ The following targets record results outside CI.
 | `make sweep` | length sweeps that sized the BigFET and the pad devices (doc/length_sweep.csv, doc/bigfet_options.csv, doc/plots/length_sweep.png) |
 | `make crossings` | the shortest bench of each block at four corner crossings outside the locked set (doc/crossings.csv) |
 | `make header-sweep` | the release bench at headers from 0.05 ohm to open, at the corners and crossings (doc/header_sweep.csv) |
+| `make bound` | an analysis, no part of the IP: the charged-rail rail peak with GATE of the extracted BigFET driven to the rail by an ideal source 0, 0.3 and 0.4 ns after the step (doc/bound.csv) |
 | `make bus-check` | supply wiring resistance of the drawn BigFET from an rc extraction, against the estimate in rail_clamp.spice |
 | `make plots` | PNG views of the drawn cells (doc/plots/*_layout.png) |
 | `make stress` | peak voltage across every device facing PAD, CORE or the rail, against the process limits (doc/stress.csv) |
