@@ -19,7 +19,7 @@ The driver was reworked so that each stage moves toward firing on a rail step fr
 | 5 (built) | as 4 with CN1 1.18 pF and MN1 0.6 um by 40 um | see the datasheet | | none on the locked rows |
 | 6 | as 5 with two 600 um by 0.13 um PMOS in series from VDD to GATE beside MP3, both gates on TRIG | 2.64 (ff_hot) | | GATE passes the starting rail 0.73 ns after the step; clamp leakage 2.48 uA at ff_cold (driver 1.22 uA) |
 | 7 | as 5 with CN2 4.8 pF (40 by 80 um), R2 31 kOhm (11.5 um) so that N2 keeps its constant, MP3 400 um | 2.54 (ff_hot) | | 0.68 ns; clamp leakage 1.70 uA at ff_cold |
-| 8 | as 5 with CN2 7.2 pF (60 by 80 um), R2 21 kOhm (7.7 um), MP3 500 um | 2.48 (ff_hot), 2.48 (ff_cold), 2.44 (tt), 2.42 (ss_hot) | 2.41 (ff_hot) | 0.67 ns (ff_hot), 0.74 ns (ff_cold); clamp leakage 1.77 uA at ff_cold; none on the other rows tried |
+| 8 | as 5 with CN2 7.2 pF (60 by 80 um), R2 21 kOhm (7.7 um), MP3 500 um | 2.48 (ff_hot), 2.48 (ff_cold), 2.44 (tt), 2.42 (ss_hot), 2.38 (ss_cold) | 2.41 (ff_hot) | 0.67 ns (ff_hot), 0.74 ns (ff_cold); clamp leakage 1.77 uA at ff_cold; none on the other rows tried |
 
 Attempt 5 meets every locked row at the schematic corners tried (the sign-off run and make crossings, quoted in the datasheet) and the powered rail behind 1 ohm. The charged rail with the header open or behind 10 ohm stays above 2.4 V. Every lever that brought it lower cost ramp_current or clamp_leakage, which are the specification's rows, so those two cases stand in signoff/pending with the figures of the sign-off run.
 
@@ -29,7 +29,7 @@ Attempts 6 to 8 aimed at GATE passing the starting rail within 0.3 ns of the ste
 
 Attempt 6 put a fast path on TRIG, which holds the old rail. Its 1200 um of gate coupled TRIG from 1.31 to 1.83 V by 0.6 ns after the step, so the path lost its overdrive, and the stack added 0.72 uA of clamp leakage, 0.37 times what one 600 um device of the length sweep leaks at 0.13 um. Stacking at minimum length therefore frees less width than the BigFET's stack suggested.
 
-Attempts 7 and 8 kept N2 at the old rail instead. CN2 large against MP3's gate holds N2 within 0.06 V of the old rail until 0.3 ns after the step (as built it rises 0.26 V by 0.35 ns, review S1), and a shorter R2 keeps N2's time constant for the cold ramp and the release. MP3 still has only about 0.5 V of overdrive 0.3 ns after the step, when GATE is at 0.42 V. Attempt 8 was also run for the other rows on the schematic: ramp_current 0.033 mA (ff_hot, sample 8, `--samples 8`, every corner), rail_peak 2.084 V (ss_hot, 2 ns), hold and hold_tail 2000 ns at every corner and edge, release_current 1.79 uA and one fall (ff_hot, event 1 and 2, header 1), and 2.07 V behind 1 ohm (ff_hot, 2 ns). hbm_pad and the powered pad benches were not run with it.
+Attempts 7 and 8 kept N2 at the old rail instead. CN2 large against MP3's gate holds N2 within 0.06 V of the old rail until 0.3 ns after the step (as built it rises 0.26 V by 0.35 ns, review S1), and a shorter R2 keeps N2's time constant for the cold ramp and the release. MP3 still has only about 0.5 V of overdrive 0.3 ns after the step, when GATE is at 0.42 V. Attempt 8 was also run for the other rows on the schematic: ramp_current 0.033 mA (ff_hot, sample 8, `--samples 8`, every corner), rail_peak 2.084 V (ss_hot, 2 ns), hold and hold_tail 2000 ns at every corner and edge, release_current 1.79 uA and one fall (ff_hot, event 1 and 2, header 1), 2.07 V behind 1 ohm (ff_hot, 2 ns), and gate_peak 1.52 V at +2 kV (hbm_pad, ss_cold, 10 ns edge) with every steering row met. With the header open it gave 2.38 V at ss_cold (2 ns) and 2.18 V at ff_hot with the 10 ns edge. The powered pad bench and the -2 kV pad zap were not run with it.
 
 The delay is set by the charge GATE needs rather than by any one stage. The BigFET's two gates are an estimated 12 pF, so GATE needs about 16 pC to reach 1.32 V, and CB takes charge back once GATE rises faster than the rail. The driver's devices see their first threshold of overdrive about 0.2 ns after the step, so the charge would have to come in about 0.1 ns, over 100 mA, from PMOS with at most 0.6 V of overdrive. That is a width of the BigFET's order, which the leakage row does not allow. No attempt met the target, so the driver stays as built (attempt 5), and powered_rail_peak stays pending. Its best figure is 2.48 V at ff_hot (attempt 8, schematic).
 
