@@ -31,7 +31,7 @@ Attempt 6 put a fast path on TRIG, which holds the old rail. Its 1200 um of gate
 
 Attempts 7 and 8 kept N2 at the old rail instead. CN2 large against MP3's gate holds N2 within 0.06 V of the old rail until 0.3 ns after the step (as built it rises 0.26 V by 0.35 ns, review S1), and a shorter R2 keeps N2's time constant for the cold ramp and the release. MP3 still has only about 0.5 V of overdrive 0.3 ns after the step, when GATE is at 0.42 V. Attempt 8 was also run for the other rows on the schematic: ramp_current 0.033 mA (ff_hot, sample 8, `--samples 8`, every corner), rail_peak 2.084 V (ss_hot, 2 ns), hold and hold_tail 2000 ns at every corner and edge, release_current 1.79 uA and one fall (ff_hot, event 1 and 2, header 1), 2.07 V behind 1 ohm (ff_hot, 2 ns), and gate_peak 1.52 V at +2 kV (hbm_pad, ss_cold, 10 ns edge) with every steering row met. With the header open it gave 2.38 V at ss_cold (2 ns) and 2.18 V at ff_hot with the 10 ns edge. The powered pad bench and the -2 kV pad zap were not run with it.
 
-The delay is set by the charge GATE needs rather than by any one stage. The BigFET's two gates are an estimated 12 pF, so GATE needs about 16 pC to reach 1.32 V, and CB takes charge back once GATE rises faster than the rail. The driver's devices see their first threshold of overdrive about 0.2 ns after the step, so the charge would have to come in about 0.1 ns, over 100 mA, from PMOS with at most 0.6 V of overdrive. That is a width of the BigFET's order, which the leakage row does not allow. No attempt met the target, so the driver stays as built (attempt 5), and powered_rail_peak stays pending. Its best figure is 2.48 V at ff_hot (attempt 8, schematic).
+The delay is set by the charge GATE needs rather than by any one stage. The ideal source of the bound delivers 7.8 pC to take the BigFET's gates to 1.32 V (ff_hot, 0.3 ns, a scratch copy of the bound deck that saved its current). With the driver, CB takes back about 7 pC more, because GATE must rise 1.32 V while the rail rises only 0.57 V. The driver's devices see their first threshold of overdrive about 0.2 ns after the step, so about 15 pC would have to come in about 0.1 ns, some 150 mA, from PMOS with at most 0.6 V of overdrive. That is a width of the BigFET's order, which the leakage row does not allow. No attempt met the target, so the driver stays as built (attempt 5), and powered_rail_peak stays pending. Its best figure is 2.48 V at ff_hot (attempt 8, schematic).
 
 ### Bound
 
