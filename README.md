@@ -65,10 +65,12 @@ The driver was reworked so that the clamp fires from a powered domain and lets g
 | ramp_current | at most 1 mA | 0.066 mA | ff_hot_low_wcs crossing | make crossings, extracted driver |
 | clamp_leakage | at most 2 uA | 1.75 uA | ff_cold at 85 C | CI run, extracted core |
 | powered_rail_peak, charged rail, header open | at most 2.4 V | 2.80 V, missed | ff_hot, 2 ns | CI run, extracted core |
+| gate_step_delay_ns, step to GATE at the starting rail, header open | target 0.3 ns | 0.68 ns (ff_hot), 0.73 ns (ff_cold), missed | 2 ns | signoff sim hbm_vdd_powered, extracted core |
+| Clamp leakage split, BigFET / driver / trigger | none | 1.15 / 0.50 / 0.10 uA | ff_cold at 85 C | signoff sim leakage, extracted core |
 | powered_gate_peak, +2 kV, 1 ohm | at most 2.8 V | 3.14 V, missed | ff_cold, 10 ns | CI run, extracted core |
 | powered steering rows, -2 kV | 2.8 / 2.2 V | 3.01 V, missed | ff_cold, 1 ohm | CI run, extracted core |
 
-The missed rows stand in signoff/pending with their reasons. A revised steering cell for the powered state was being worked on and has not landed. The datasheet was not rewritten for this driver. Its sections 4 to 6 and 10 still give the figures of the previous driver and must be regenerated from the next CI run.
+The missed rows stand in signoff/pending with their reasons. The charged-rail turn-on is analysed with an ideal gate on the extracted BigFET (`make bound`, design note "Clamp fired late from a charged rail"): GATE at the rail 0.4 ns after the step would hold the rail at 2.29 V or less at every corner. A revised steering cell for the powered state was being worked on and has not landed. The datasheet was not rewritten for this driver. Its sections 4 to 6 and 10 still give the figures of the previous driver and must be regenerated from the next CI run.
 
 ## 2 Use
 
