@@ -8,7 +8,7 @@
 
 * tester, clamp and its decoupling
 x_zap   vdd 0 hbm_source zap={zap} rise={rise}
-x_clamp vdd 0 gate rail_clamp
+x_clamp vdd 0 gate trig rail_clamp
 x_decap vdd 0 cap_cmim w=258.2u l=258.2u
 
 .control

@@ -17,6 +17,6 @@ x_bigfet    vdd_clamp vss_clamp gate      clamp_bigfet
 
 * pad cell
 x_steer     pad vdd 0                     pad_steer
-x_secondary pad core gate 0               pad_secondary
+x_secondary pad core gate trig 0          pad_secondary
 
 .include loads.spice

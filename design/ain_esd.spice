@@ -6,8 +6,8 @@
 
 .subckt ain_esd PAD CORE VDD VSS
 
-x_clamp     VDD VSS gate            rail_clamp
+x_clamp     VDD VSS gate trig       rail_clamp
 x_steer     PAD VDD VSS             pad_steer
-x_secondary PAD CORE gate VSS       pad_secondary
+x_secondary PAD CORE gate trig VSS  pad_secondary
 
 .ends ain_esd

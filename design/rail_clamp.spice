@@ -2,7 +2,7 @@
 * rail_clamp.spice   RC-triggered BigFET rail clamp
 * ============================================================================
 
-.subckt rail_clamp VDD VSS GATE
+.subckt rail_clamp VDD VSS GATE TRIG
 
 * estimated bus resistance, pad to clamp
 * Extraction is capacitance only, so the drawn BigFET buses are carried here.
@@ -24,8 +24,8 @@
 rvdd_bus VDD vdd_clamp 0.1
 rvss_bus VSS vss_clamp 0.1
 
-x_trigger vdd_clamp vss_clamp trig      clamp_trigger
-x_driver  vdd_clamp vss_clamp trig GATE clamp_driver
+x_trigger vdd_clamp vss_clamp TRIG      clamp_trigger
+x_driver  vdd_clamp vss_clamp TRIG GATE clamp_driver
 x_bigfet  vdd_clamp vss_clamp GATE      clamp_bigfet
 
 .ends rail_clamp

@@ -166,7 +166,7 @@ v_supply vdd 0 dc {{supply}}
 v_pad    pad 0 dc {{pad}} ac 1
 v_gate   gate 0 dc 0
 x_steer     pad vdd 0        pad_steer
-x_secondary pad core gate 0  pad_secondary"""
+x_secondary pad core gate vdd 0  pad_secondary"""
 
 
 def pad_leakage(simulator):

@@ -177,16 +177,16 @@ def test_garbled_rail_clamp_fails():
 
 def test_isolation_size_from_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt pad_secondary PAD CORE GATE VSS\n"
+    netlist.write_text(".subckt pad_secondary PAD CORE GATE TRIG VSS\n"
                        "XRISO PAD CORE VSS rppd w=2u l=16u m=1 b=0\n"
-                       "XMSEC CORE GATE VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1\n.ends\n")
+                       "XMSEC CORE SG VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1\n.ends\n")
     assert model_bench.isolation_size(netlist) == "w=2u l=16u m=1 b=0"
 
 
 @pytest.mark.parametrize("lines", [[], ["XR1 PAD CORE VSS rppd w=2u l=8u", "XR2 PAD CORE VSS rppd w=2u l=8u"]])
 def test_isolation_size_needs_one_resistor(tmp_path, lines):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("\n".join([".subckt pad_secondary PAD CORE GATE VSS", *lines, ".ends"]) + "\n")
+    netlist.write_text("\n".join([".subckt pad_secondary PAD CORE GATE TRIG VSS", *lines, ".ends"]) + "\n")
     with pytest.raises(model_bench.BenchError, match="rppd"):
         model_bench.isolation_size(netlist)
 
