@@ -22,7 +22,7 @@ x_zap   pad 0 hbm_step zap={zap} rise={rise} start=100n
 x_dut   pad core vdd 0 ain_esd
 
 .control
-save v(pad) v(core) v(vdd) v(x_dut.x_steer.mid) v_supply#branch
+save v(pad) v(core) v(vdd) v(x_dut.x_steer.mid) v(x_dut.x_secondary.sg) v_supply#branch
 tran 0.1n 2.1u
 
 let core_magnitude = abs(v(core))
@@ -31,9 +31,9 @@ meas tran gate_peak max core_magnitude
 meas tran pad_peak  max pad_magnitude
 meas tran vdd_peak  max v(vdd)
 
-* supply current for the charge
+* supply current for the charge, secondary gate for the hold
 let i_supply = -v_supply#branch
-wrdata hbm_pad_powered.txt i_supply
+wrdata hbm_pad_powered.txt i_supply v(vdd) v(x_dut.x_secondary.sg)
 
 * steering stress
 .include $ROOT/bench/steer_stress.spice

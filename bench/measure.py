@@ -16,7 +16,7 @@ TAIL         = 0.10
 RELEASE_SPAN = 5e-6
 FALL_BAND    = 0.1
 
-VECTORS = {"hold": 2, "leakage": 6, "charge": 1, "release": 3}
+VECTORS = {"hold": 2, "leakage": 6, "powered": 3, "release": 3}
 
 
 class MeasureError(Exception):
@@ -87,6 +87,24 @@ def hold_ns(time, rail, gate):
     if fall is None:
         return WINDOW_NS
     return (fall - time[peak]) * 1e9
+
+
+def powered_hold_ns(time, rail, gate, start):
+    """Time from the zap's step until the gate node, once above half the rail, first drops below it."""
+    if not time[0] < start < time[-1]:
+        raise MeasureError(f"step at {start:g} s lies outside the record, {time[0]:g} to {time[-1]:g} s")
+
+    # Half the rail is taken at the step. The zap lifts the rail by up to a
+    # volt for a few nanoseconds while the gate node is already well on.
+    margin = gate - 0.5 * numpy.interp(start, time, rail)
+    rise = first_rise(time, margin, 0.0, after=start)
+    if rise is None:
+        return 0.0
+
+    fall = first_rise(time, -margin, 0.0, after=rise)
+    if fall is None:
+        return WINDOW_NS
+    return (fall - start) * 1e9
 
 
 def gate_delay_ns(time, rail, gate, base=0.0):
@@ -169,8 +187,11 @@ def measure_leakage(time, i_p, i_n, i_sec, i_vdd, i_pad, i_clamp):
     }, []
 
 
-def measure_charge(time, supply, start):
-    return {"supply_charge_nc": supply_charge(time, supply, start) * 1e9}, []
+def measure_powered(time, supply, rail, gate, start):
+    return {
+        "supply_charge_nc": supply_charge(time, supply, start) * 1e9,
+        "hold_ns":          powered_hold_ns(time, rail, gate, start),
+    }, []
 
 
 def measure_release(time, rail, gate, supply):
@@ -180,7 +201,7 @@ def measure_release(time, rail, gate, supply):
     }, []
 
 
-MEASURES = {"hold": measure_hold, "leakage": measure_leakage, "charge": measure_charge,
+MEASURES = {"hold": measure_hold, "leakage": measure_leakage, "powered": measure_powered,
             "release": measure_release}
 
 # ----------------------------------------------------------------------------
@@ -191,15 +212,15 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="measure.py")
     parser.add_argument("kind", choices=MEASURES)
     parser.add_argument("file")
-    parser.add_argument("--start", type=float, help="zap start in seconds, for charge")
+    parser.add_argument("--start", type=float, help="zap start in seconds, for powered")
     options = parser.parse_args(sys.argv[1:] if arguments is None else arguments)
     kind = options.kind
 
-    # only the charge needs the start of the zap
+    # only the powered zap needs the start of the zap
     extra = {}
-    if kind == "charge":
+    if kind == "powered":
         if options.start is None:
-            parser.error("charge needs --start")
+            parser.error("powered needs --start")
         extra["start"] = options.start
     elif options.start is not None:
         parser.error(f"{kind} takes no --start")

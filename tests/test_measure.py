@@ -71,6 +71,15 @@ def firing(idle_a=3e-6, peak_a=0.3, start_ns=100, base_ns=100, end_ns=2100):
     return time_ns * 1e-9, idle_a + pulse
 
 
+def powered_zap(rise_ns=101, fall_ns=1300, top_v=1.0, step_ns=100, rail_v=1.2):
+    """Gate node rising to top_v at rise_ns and back to 0.1 V at fall_ns, rail lifted 1 V for 5 ns at the step."""
+    time_ns = numpy.arange(0, 2101, 0.5)
+    rail = numpy.full_like(time_ns, rail_v)
+    rail[(time_ns > step_ns) & (time_ns <= step_ns + 5)] += 1.0
+    gate = numpy.where((time_ns >= rise_ns) & (time_ns < (fall_ns or 1e9)), top_v, 0.1)
+    return time_ns * 1e-9, rail, gate
+
+
 def run(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
                           capture_output=True, text=True, timeout=60)
@@ -113,6 +122,41 @@ def test_gate_delay_needs_rail_rise_above_start():
     time, rail, gate = power_up()
     with pytest.raises(measure.MeasureError):
         measure.gate_delay_ns(time, rail + 1.2, gate)
+
+# ----------------------------------------------------------------------------
+# Powered hold
+# ----------------------------------------------------------------------------
+
+def test_powered_hold_from_step():
+    time, rail, gate = powered_zap()
+    assert measure.powered_hold_ns(time, rail, gate, 100e-9) == pytest.approx(1200, abs=0.5)
+    assert measure.powered_hold_ns(time, rail, gate, 50e-9) == pytest.approx(1250, abs=0.5)
+
+
+def test_powered_hold_takes_half_the_rail_at_the_step():
+    # 0.8 V is below half of the lifted rail but above half of the supply
+    time, rail, gate = powered_zap(top_v=0.8)
+    assert measure.powered_hold_ns(time, rail, gate, 100e-9) == pytest.approx(1200, abs=0.5)
+    time, rail, gate = powered_zap(top_v=0.5)
+    assert measure.powered_hold_ns(time, rail, gate, 100e-9) == 0.0
+
+
+def test_powered_hold_ends_at_first_fall():
+    time, rail, gate = powered_zap()
+    gate[(time >= 600e-9) & (time < 620e-9)] = 0.2
+    assert measure.powered_hold_ns(time, rail, gate, 100e-9) == pytest.approx(500, abs=0.5)
+
+
+def test_powered_hold_without_fall_is_window():
+    time, rail, gate = powered_zap(fall_ns=None)
+    assert measure.powered_hold_ns(time, rail, gate, 100e-9) == 2000
+
+
+@pytest.mark.parametrize("start", [0.0, -1e-9, 3e-6])
+def test_powered_hold_needs_step_inside_record(start):
+    time, rail, gate = powered_zap()
+    with pytest.raises(measure.MeasureError):
+        measure.powered_hold_ns(time, rail, gate, start)
 
 # ----------------------------------------------------------------------------
 # Falls of GATE
@@ -213,19 +257,25 @@ def test_command_leakage(tmp_path):
                                           "i_total = 0.314"]
 
 
-def test_command_charge(tmp_path):
+def test_command_powered(tmp_path):
     time, current = firing(peak_a=0.6)
-    record = write_record(tmp_path / "charge.txt", time, [current])
-    result = run("charge", record, "--start", "100e-9")
+    _, rail, gate = powered_zap(fall_ns=811)
+    record = write_record(tmp_path / "powered.txt", time, [current, numpy.interp(time, _, rail),
+                                                           numpy.interp(time, _, gate)])
+    result = run("powered", record, "--start", "100e-9")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["supply_charge_nc = 30"]
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["supply_charge_nc", "hold_ns"]
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert figures["supply_charge_nc"] == pytest.approx(30, rel=1e-6)
+    assert figures["hold_ns"] == pytest.approx(711, abs=0.5)
 
 
-def test_command_charge_needs_start(tmp_path):
+def test_command_powered_needs_start(tmp_path):
     time, current = firing()
-    record = write_record(tmp_path / "charge.txt", time, [current])
+    record = write_record(tmp_path / "powered.txt", time, [current, 1.2 + 0 * time, 0 * time])
     for arguments in ([], ["--start"], ["--start", "soon"]):
-        result = run("charge", record, *arguments)
+        result = run("powered", record, *arguments)
         assert result.returncode != 0
         assert "=" not in result.stdout
 
@@ -248,7 +298,9 @@ def good_record(folder, kind):
         time, rail, gate = switching([0, 1.2, 0] + [0] * 197)
         return write_record(folder / "good.txt", time, [rail, gate, 1e-6 + 0.0 * time]), []
     time, current = firing()
-    return write_record(folder / "good.txt", time, [current]), ["--start", "1e-7"]
+    _, rail, gate = powered_zap()
+    vectors = [current, numpy.interp(time, _, rail), numpy.interp(time, _, gate)]
+    return write_record(folder / "good.txt", time, vectors), ["--start", "1e-7"]
 
 
 def broken_records(folder, kind):
@@ -269,14 +321,14 @@ def broken_records(folder, kind):
     }, arguments
 
 
-@pytest.mark.parametrize("kind", ["hold", "release", "charge"])
+@pytest.mark.parametrize("kind", ["hold", "release", "powered"])
 def test_command_reads_good_record(tmp_path, kind):
     record, arguments = good_record(tmp_path, kind)
     result = run(kind, record, *arguments)
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.parametrize("kind", ["hold", "release", "charge"])
+@pytest.mark.parametrize("kind", ["hold", "release", "powered"])
 @pytest.mark.parametrize("case", ["missing", "garbled", "unordered", "nan", "columns", "short"])
 def test_command_rejects_bad_record(tmp_path, case, kind):
     records, arguments = broken_records(tmp_path, kind)
