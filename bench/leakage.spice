@@ -3,12 +3,17 @@
 
 .include $ROOT/bench/flat_ip.spice
 
+.param pad_level={vdd/2}
+
 * supply and pad source, ramped as the domain wakes and then held
 v_supply vdd 0 pwl(0 0 5u {vdd})
-v_pad    pad_source 0 pwl(0 0 5u {vdd/2})
+v_pad    pad_source 0 pwl(0 0 5u {pad_level})
 r_pad    pad_source pad 10k
 
-.probe i(x_steer,2) i(x_steer,3) i(x_secondary,4) i(x_trigger,1) i(x_driver,1) i(x_bigfet,1)
+* The secondary's share is what enters at PAD and does not leave at CORE,
+* since the detector's current leaves the cell through GATE rather than VSS
+* and the front-end gate on CORE is no part of the IP.
+.probe i(x_steer,2) i(x_steer,3) i(x_secondary,1) i(x_secondary,2) i(x_trigger,1) i(x_driver,1) i(x_bigfet,1)
 
 * More than twenty trigger constants of the slowest corner (0.3 us) pass
 * after the ramp, so TRIG and the hold node settle before the average.
@@ -16,7 +21,7 @@ r_pad    pad_source pad 10k
 tran 10n 12u uic
 let i_p     = x_steer:vdd#branch
 let i_n     = x_steer:vss#branch
-let i_sec   = x_secondary:vss#branch
+let i_sec   = x_secondary:pad#branch + x_secondary:core#branch
 let i_vdd   = -v_supply#branch
 let i_pad   = -v_pad#branch
 let i_clamp = x_trigger:vdd#branch + x_driver:vdd#branch + x_bigfet:vdd#branch
