@@ -61,7 +61,8 @@ datasheet was simulated.
      - schematic
    * - pad_secondary
      - rppd 2 um by 16 um from PAD to CORE, sg13_lv_nmos 2.4 um by 0.13 um
-       from CORE to VSS
+       from CORE to VSS, its gate driven from GATE through a 50 kOhm rhigh
+       and from CORE by a 4 um by 0.2 um sg13_lv_pmos with its gate on TRIG
      - schematic
 
 The bus resistance of the drawn BigFET, which a capacitance-only extraction

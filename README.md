@@ -2,7 +2,7 @@
 
 ain_esd is the ESD protection of one analog input pad and its 1.2 V supply domain on IHP SG13G2, built from sg13_lv transistors and the kit's passives. It serves a wearable biopotential front end whose analog domain is power-gated many times a second, so the rail clamp must stay off through every wake-up and the pad must leak little.
 
-The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage driver drives the gate: its first stage holds for at least 1 us on a capacitor released by a weak long NMOS, its second stage lets go slowly through a 250 kOhm rhigh, and a 9.6 pF boost capacitor from VDD to GATE both speeds the turn-on from a charged rail and slows the rail's recovery at release, so a powered firing ends once, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS units to VDD and two-high NMOS units to VSS (upper gate on VDD) steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
+The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage driver drives the gate: its first stage holds for at least 1 us on a capacitor released by a weak long NMOS, its second stage lets go slowly through a 250 kOhm rhigh, and a 9.6 pF boost capacitor from VDD to GATE both speeds the turn-on from a charged rail and slows the rail's recovery at release, so a powered firing ends once, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS units to VDD and two-high NMOS units to VSS (upper gate on VDD) steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), so it conducts through its channel during a zap and is off in operation. Its gate is turned on by two paths: the clamp's GATE net through a 50 kOhm rhigh, and a small PMOS from CORE whose gate is the trigger node TRIG, which conducts once CORE rises a threshold above the level the rail had before the zap. The second path protects CORE in a powered zap, where the header holds the rail and GATE comes too late.
 
 The trigger, driver and BigFET are drawn in Magic and pass DRC and LVS. Every rail clamp figure below is simulated on their extracted netlists, while the pad cells are simulated from their schematics with estimated series resistance.
 
