@@ -12,7 +12,8 @@ x_zap   pad 0 hbm_source zap={zap} rise={rise}
 x_dut   pad core vdd 0 ain_esd
 
 .control
-save v(pad) v(core) v(vdd) v(x_dut.x_steer.mid)
+save v(pad) v(core) v(vdd) v(x_dut.x_steer.pmos_mid) v(x_dut.x_steer.follow)
++ v(x_dut.x_steer.nmos_upper) v(x_dut.x_steer.nmos_lower) v(x_dut.x_steer.vdd_slow)
 tran 0.1n 2u uic
 
 let core_magnitude = abs(v(core))

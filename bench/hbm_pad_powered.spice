@@ -22,7 +22,8 @@ x_zap   pad 0 hbm_step zap={zap} rise={rise} start=100n
 x_dut   pad core vdd 0 ain_esd
 
 .control
-save v(pad) v(core) v(vdd) v(x_dut.x_steer.mid) v_supply#branch
+save v(pad) v(core) v(vdd) v(x_dut.x_steer.pmos_mid) v(x_dut.x_steer.follow)
++ v(x_dut.x_steer.nmos_upper) v(x_dut.x_steer.nmos_lower) v(x_dut.x_steer.vdd_slow) v_supply#branch
 tran 0.1n 2.1u
 
 let core_magnitude = abs(v(core))
