@@ -377,7 +377,7 @@ def steering_summary(devices, record):
     """Largest steering vds by type and oxide, for comparison with hbm_pad."""
     figures = {"steer_nmos_vds": 0.0, "steer_pmos_vds": 0.0, "steer_oxide": 0.0}
     for device in devices:
-        if device["cell"] != STEERING:
+        if device["cell"] != STEERING or not device["model"].startswith("sg13_lv_"):
             continue
         pairs = quantities(device)
         kind = "nmos" if device["model"].endswith("nmos") else "pmos"

@@ -123,6 +123,27 @@ def test_steering_nodes_of_the_cell():
     assert devices["x_load"]["nodes"]["g"] == "core"
     assert "x_decap" not in devices
 
+STEERING_CASE = [
+    {"cell": "pad_steer", "path": "x_dut.x_steer.XMPP", "model": "sg13_lv_pmos",
+     "nodes": {"d": "pad", "g": "x_dut.x_steer.follow", "s": "x_dut.x_steer.pmos_mid", "b": "x_dut.x_steer.nwell"}},
+    {"cell": "pad_steer", "path": "x_dut.x_steer.XMNU", "model": "sg13_lv_nmos",
+     "nodes": {"d": "pad", "g": "vdd", "s": "x_dut.x_steer.nmos_upper", "b": "x_dut.x_steer.pwell"}},
+    {"cell": "pad_steer", "path": "x_dut.x_steer.XRF", "model": "rppd",
+     "nodes": {"p": "pad", "n": "x_dut.x_steer.follow", "b": "0"}},
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_steering_summary_reads_mos_only(order):
+    time = numpy.linspace(0, 1e-9, 5)
+    flat = numpy.ones_like(time)
+    record = {"time": time, "v(pad)": 3.0 * flat, "v(vdd)": 1.8 * flat,
+              "v(x_dut.x_steer.follow)": 2.9 * flat, "v(x_dut.x_steer.pmos_mid)": 1.7 * flat,
+              "v(x_dut.x_steer.nmos_upper)": 1.1 * flat}
+    figures = stress.steering_summary(STEERING_CASE[::order], record)
+    assert figures == pytest.approx({"steer_nmos_vds": 1.9, "steer_pmos_vds": 1.3, "steer_oxide": 1.2})
+
+
 DRIVER_CASE = """
 .subckt clamp_driver VDD VSS TRIG GATE
 XP1 n1 TRIG VDD VDD sg13_lv_pmos w=1u l=0.2u
