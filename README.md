@@ -2,7 +2,7 @@
 
 ain_esd is the ESD protection of one analog input pad and its 1.2 V supply domain on IHP SG13G2, built from sg13_lv transistors and the kit's passives. It serves a wearable biopotential front end whose analog domain is power-gated many times a second, so the rail clamp must stay off through every wake-up and the pad must leak little.
 
-The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage driver drives the gate: its first stage holds for at least 1 us on a capacitor released by a weak long NMOS, its second stage lets go slowly through a 250 kOhm rhigh, and a 9.6 pF boost capacitor from VDD to GATE both speeds the turn-on from a charged rail and slows the rail's recovery at release, so a powered firing ends once, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, gate-tied PMOS units to VDD and two-high NMOS units to VSS (upper gate on VDD) steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
+The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage driver drives the gate: its first stage holds for at least 1 us on a capacitor released by a weak long NMOS, its second stage lets go slowly through a 250 kOhm rhigh, and a 9.6 pF boost capacitor from VDD to GATE both speeds the turn-on from a charged rail and slows the rail's recovery at release, so a powered firing ends once, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, two-high PMOS units to VDD and three-high NMOS units to VSS steer the current into the rails through their drain junctions and channels, so that no device sees the whole pad voltage from either state of the domain. The pad-side PMOS gate follows the pad through an rppd resistor and is held about 0.9 V below VSS by a junction, and the middle NMOS gate is a copy of VDD slowed by an rhigh and a cap_cmim. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), whose gate is the clamp's GATE net, so it conducts through its channel during a zap and is off in operation.
 
 The trigger, driver and BigFET are drawn in Magic and pass DRC and LVS. Every rail clamp figure below is simulated on their extracted netlists, while the pad cells are simulated from their schematics with estimated series resistance.
 
@@ -66,9 +66,11 @@ The driver was reworked so that the clamp fires from a powered domain and lets g
 | clamp_leakage | at most 2 uA | 1.75 uA | ff_cold at 85 C | CI run, extracted core |
 | powered_rail_peak, charged rail, header open | at most 2.4 V | 2.80 V, missed | ff_hot, 2 ns | CI run, extracted core |
 | powered_gate_peak, +2 kV, 1 ohm | at most 2.8 V | 3.14 V, missed | ff_cold, 10 ns | CI run, extracted core |
-| powered steering rows, -2 kV | 2.8 / 2.2 V | 3.01 V, missed | ff_cold, 1 ohm | CI run, extracted core |
+| powered_steer_oxide, every header, both signs and edges | at most 2.8 V | 2.647 V | ff_cold, -2 kV, 2 ns, 10 and 1 ohm | signoff sim hbm_pad_powered, extracted core, schematic pad |
+| powered_steer_nmos_vds | at most 2.0 V | 1.758 V | ss_cold, +2 kV, 2 ns, header open | signoff sim hbm_pad_powered, extracted core, schematic pad |
+| powered_steer_pmos_vds | at most 2.2 V | 1.837 V | ff_cold, -2 kV, 2 ns, 10 ohm | signoff sim hbm_pad_powered, extracted core, schematic pad |
 
-The missed rows stand in signoff/pending with their reasons. A revised steering cell for the powered state was being worked on and has not landed. The datasheet was not rewritten for this driver. Its sections 4 to 6 and 10 still give the figures of the previous driver and must be regenerated from the next CI run.
+The missed rows stand in signoff/pending with their reasons. The steering rows come from the revised steering cell (design note "Steering PMOS in a powered negative zap"), which also gives pad_leakage 22.22 nA (ff_hot and ff_cold) and an added pad capacitance of 0.188 pF at tt (0.272 pF unpowered), both schematic, from `signoff sim` runs that predate the next CI run. The datasheet was not rewritten for this driver. Its sections 4 to 6 and 10 still give the figures of the previous driver and must be regenerated from the next CI run.
 
 ## 2 Use
 

@@ -2,21 +2,23 @@
 
 ## 1 Estimate
 
-Each steering unit carries one plain resistor for its contacts, vias and metal, on the rail side so that its drain stays on PAD. The estimate uses the maximum values of the SG13G2 Process Specification (sections Contact & Via Resistances, and Resistances, Line Width Deltas, Temperature Coefficients) and the drawn unit of section 3. It is the same for the PMOS and NMOS units.
+Each steering unit carries one plain resistor for its contacts, vias and metal, on the rail side so that its drain stays on PAD. The estimate uses the maximum values of the SG13G2 Process Specification (sections Contact & Via Resistances, and Resistances, Line Width Deltas, Temperature Coefficients) and the drawn units of section 3. The NMOS unit has twice the drain width of the PMOS unit and twice its contacts, because it carries the whole negative zap (design note "Steering PMOS in a powered negative zap").
 
-| Term | Count and value | Ohm |
-|---|---|---|
-| Drain contacts | 8 in parallel, 22 ohm each | 2.75 |
-| Drain Via1 | 8 in parallel, 20 ohm each | 2.50 |
-| Tap contacts | 12 in parallel, 22 ohm each | 1.83 |
-| Tap Via1 | 12 in parallel, 20 ohm each | 1.67 |
-| Metal1 straps | 2 x 0.5 sq at 0.135 ohm/sq | 0.14 |
-| Metal2 fingers | 2 x 2 sq at 0.103 ohm/sq | 0.41 |
-| Total | | 9.30 |
+| Term | PMOS unit, count and value | Ohm | NMOS unit, count and value | Ohm |
+|---|---|---|---|---|
+| Drain contacts | 8 in parallel, 22 ohm each | 2.75 | 16 in parallel, 22 ohm each | 1.38 |
+| Drain Via1 | 8 in parallel, 20 ohm each | 2.50 | 16 in parallel, 20 ohm each | 1.25 |
+| Tap contacts | 12 in parallel, 22 ohm each | 1.83 | 24 in parallel, 22 ohm each | 0.92 |
+| Tap Via1 | 12 in parallel, 20 ohm each | 1.67 | 24 in parallel, 20 ohm each | 0.83 |
+| Metal1 straps | 2 x 0.5 sq at 0.135 ohm/sq | 0.14 | 2 x 0.5 sq at 0.135 ohm/sq | 0.14 |
+| Metal2 fingers | 2 x 2 sq at 0.103 ohm/sq | 0.41 | 2 x 2 sq at 0.103 ohm/sq | 0.41 |
+| Total | | 9.30 | | 4.92 |
 
 The process specification gives no sheet resistance for silicided Activ or for the wells, so those terms are not in the estimate. They must fit in the margin of section 2, which the drawn pad must confirm.
 
 ## 2 Largest tolerable resistance
+
+The sweep below was run on the previous cell (single PMOS on VDD, two-high NMOS, 9.3 ohm on both units) and has not been rerun for the stacked cell of section 3. The stacked cell's NMOS units bind sooner, since the powered negative zap holds VDD to PAD under 2.8 V only while the pad stays above -1.48 V (design note "Steering PMOS in a powered negative zap").
 
 The resistance of every unit was swept once, with 16 slices, and hbm_pad was run at both polarities and edges (`signoff sim signoff/ain_esd.toml hbm_pad --corner CORNER` on an edited build/netlist/pad_steer.spice, schematic). The binding figure at each setting is given below.
 
@@ -37,11 +39,15 @@ The pad layout must follow these units, since the netlist carries their count an
 
 | Device | Units | Channel (W by L) | Drain per unit | Contacts per unit |
 |---|---|---|---|---|
-| PMOS, gate and source on VDD | 60 | 0.3 um by 0.4 um | 0.72 um by 1.53 um (1.1 um2, 4.5 um) | 2 x 4 contacts and Via1, n+ tap ring of 12 contacts and 12 Via1 |
-| NMOS upper, gate on VDD | 20 | 0.15 um by 0.5 um | 0.72 um by 1.53 um (1.1 um2, 4.5 um) | 2 x 4 contacts and Via1, p+ tap ring of 12 contacts and 12 Via1 |
-| NMOS lower, gate on VSS | 20 | 0.15 um by 0.15 um | shared middle diffusion, not contacted | source contacted to VSS |
+| PMOS on PAD (MPP), gate on follow | 60 | 0.3 um by 0.4 um | 0.72 um by 1.53 um (1.1 um2, 4.5 um) | 2 x 4 contacts and Via1, n+ tap ring of 12 contacts and 12 Via1 |
+| PMOS on VDD (MPS), gate on VDD | 60 | 0.3 um by 1.0 um | shared middle diffusion, not contacted | source contacted to VDD |
+| NMOS upper (MNU), gate on VDD | 24 | 0.15 um by 0.5 um | 1.44 um by 1.53 um (2.2 um2, 5.94 um) | 4 x 4 contacts and Via1, p+ tap ring of 24 contacts and 24 Via1 |
+| NMOS middle (MNM), gate on vdd_slow | 24 | 0.15 um by 0.15 um | shared middle diffusions, not contacted | |
+| NMOS lower (MNL), gate on VSS | 24 | 0.15 um by 0.15 um | shared middle diffusion, not contacted | source contacted to VSS |
 
 ## 4 Pad capacitance
+
+The figures of this section are of the previous cell. The stacked cell of section 3 adds 0.188 pF with the domain at 1.32 V (design note "Steering PMOS in a powered negative zap").
 
 The added pad capacitance was taken from a 1 MHz .ac run with the pad at 0.66 V and VDD at 1.32 V, at tt and 27 C, as the imaginary part of the pad source current. The cells were pad_steer and pad_secondary from build/netlist, with GATE on VSS.
 
