@@ -368,8 +368,12 @@ of the model step, and Q4 from ``make crossings`` on the reworked driver.
    * - P3
      - Powered -2 kV pad zap: 2.86 to 3.01 V across the steering PMOS.
      - high
-     - A steering cell for both states, not landed yet.
-     - Rows powered_steer_oxide and powered_steer_pmos_vds, pending.
+     - Two-high PMOS units with the pad-side gate on a clamped pad
+       follower, 24 NMOS units at 4.92 ohm, three-high NMOS with a slowed
+       middle gate. Worst 2.647 V oxide and 1.837 V on the PMOS (ff_cold,
+       -2 kV, signoff sim, extracted core, schematic pad).
+     - Rows powered_steer_oxide, powered_steer_nmos_vds and
+       powered_steer_pmos_vds at every corner, header, edge and sign.
    * - P4
      - Crossings: hold of 623 ns leaves CORE at 2.30 V in the HBM tail.
      - high
