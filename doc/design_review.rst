@@ -406,28 +406,34 @@ of the model step, and Q4 from ``make crossings`` on the reworked driver.
        overdrive, N2 is coupled up by the 300 um MP3, and CORE reaches
        2.96 V. Every header misses powered_secondary_vds.
      - high
-     - Not mended. The fix is a turn-on path that does not wait for the hold
-       capacitor, for example a second pull-down on N2 or a series element
-       between N1 and its capacitor. rppd of 10 kOhm alone brought the case
-       to 1.88 V but not the 10 ns edge (2.72 V).
+     - Not mended in the driver. The secondary is now also turned on by the
+       pad condition (S2 below), which brings the case under the rows.
      - Rows powered_gate_peak, powered_secondary_vds and
-       powered_steer_nmos_vds, pending.
+       powered_steer_nmos_vds at every corner, header, edge and sign.
    * - Q2
      - Powered +2 kV pad zap at the ff_cold_bcs crossing behind 10 ohm. GATE
        falls below half the rail 887 ns after the zap, and CORE returns to
        2.03 to 2.06 V.
      - medium
      - The hold capacitor and release device were enlarged afterwards (CN1
-       0.6 to 1.18 pF, MN1 0.3 to 0.6 um wide). Not rerun at that case.
-     - Row powered_secondary_vds, pending.
+       0.6 to 1.18 pF, MN1 0.3 to 0.6 um wide), and the detector of S2 holds
+       the secondary through the tail. Rerun at that case with both (signoff
+       sim of hbm_pad_powered on the crossings configuration, extracted
+       core, schematic pad): CORE 1.990 V at the 2 ns edge and 1.926 V at
+       10 ns, a powered hold of 1378 ns.
+     - Row powered_secondary_vds at the locked corners. The crossing itself
+       is not in ``make crossings``.
    * - Q3
      - ff_hot, 1 ohm, the supply stepped from 1.08 to 1.32 V in 10 ns after
        5 us at 1.08 V. The clamp fires, draws 297 mA for 0.28 us (73 nC) and
        releases cleanly. A 100 ns edge does not fire it.
      - low
-     - None in the circuit. The datasheet limits supply steps of 0.24 V to
-       edges slower than 100 ns.
-     - Datasheet, operating conditions.
+     - None in the circuit. The smallest step that fires the clamp is
+       recorded at 1, 10 and 100 ns edges at every corner, and the datasheet
+       quotes it. With the driver as built, 0.24 V in 10 ns no longer fires
+       it at ff_hot (threshold between 0.263 and 0.268 V).
+     - ``make supply-step`` (doc/supply_step.csv), datasheet operating
+       conditions.
    * - Q4
      - ramp at the ff_hot_low_wcs crossing (ff, 85 C, 1.08 V, res and cap
        wcs). With MN1 0.3 um by 40 um and CN1 0.6 pF the first stage tripped
@@ -436,3 +442,75 @@ of the model step, and Q4 from ``make crossings`` on the reworked driver.
      - MN1 widened to 0.6 um and CN1 raised to 1.18 pF, 0.071 mA at that
        crossing on the schematic.
      - ``make crossings`` (doc/crossings.csv).
+
+4 Powered turn-on
+=================
+
+S1 to S6 came from a review of the powered landing that ran the reworked
+driver, held-out decks and an ideal-gate bound. The secondary and the
+steering cell were then redesigned, and V1 onwards came from an independent
+review of that change, which got only the specification, the plan and the
+change and ran its own simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - 2 kV into VDD, rail charged to 1.32 V, header open, ff_hot, 2 ns.
+       The rail reaches 2.80 V against 2.4 V, because GATE passes the
+       starting rail 0.68 ns after the step while an ideal gate 0.3 ns late
+       would hold 1.90 V.
+     - high
+     - Three more driver attempts, recorded with the bound in the design
+       note on the powered turn-on. The best (2.48 V at ff_hot, schematic)
+       stays within ramp_current, clamp_leakage and the release rows but
+       misses the row, so the driver is kept as built.
+     - Row powered_rail_peak (pending) with gate_step_delay_ns, and
+       ``make bound`` (doc/bound.csv).
+   * - S2
+     - Powered +2 kV pad zap, ff_cold, 10 ns, 1 ohm header. The header holds
+       the rail, GATE comes late, and CORE reaches 3.14 V.
+     - high
+     - A detector PMOS (4 um by 0.2 um) from CORE to the secondary's gate
+       node, with its gate on TRIG, and GATE's path to that node through a
+       50 kOhm rhigh that is also its pull-down. TRIG is brought out of the
+       rail clamp.
+     - Rows powered_gate_peak and powered_secondary_vds at every corner,
+       header, edge and sign, pad_leakage, ramp_current.
+   * - S3
+     - The same zap as built. After GATE releases, the pad stays near VDD
+       plus 0.7 V and CORE returns to 2.03 V at 1.17 us. hold_ns reads 0 for
+       every powered zap.
+     - high
+     - The detector holds the secondary while CORE stays above TRIG. The
+       powered hold is printed from the zap's step (hbm_pad_powered.hold_ns)
+       against half the rail at the step.
+     - Row powered_secondary_vds over the whole 2 us window.
+   * - S4
+     - Clamp leakage of 1.75 uA at ff_cold and 85 C, over the driver's share,
+       with no split printed.
+     - medium
+     - The leakage bench prints the BigFET, driver and trigger currents
+       apart (1.15, 0.50 and 0.10 uA at ff_cold, 85 C). The trigger is over
+       its 0.05 uA share, and the driver at its 0.5 uA share.
+     - Row clamp_leakage and the printed split.
+   * - S5
+     - The README and datasheet gave the first-cut driver's figures.
+     - medium
+     - Both rewritten from one CI run of this design.
+     - Reading the documents against that run's report.
+   * - S6
+     - A CI log of 76,000 lines, mostly Magic's box echo. The core's area
+       against the plan. A supply step that fires the clamp, with no
+       recorded threshold.
+     - low
+     - Magic's output goes to a log per cell, printed only on a failure. The
+       datasheet gives each cell's area with what sets it. The supply-step
+       threshold is recorded.
+     - The CI log, the datasheet's area table, ``make supply-step``.
