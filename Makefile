@@ -118,8 +118,10 @@ sweep:
 # Corner crossings, recorded in doc/
 # ----------------------------------------------------------------------------
 
+CROSSING_JOBS ?= 4
+
 crossings: $(CONFIG_INPUTS)
-	python3 bench/crossings.py
+	python3 bench/crossings.py --jobs $(CROSSING_JOBS)
 
 # ----------------------------------------------------------------------------
 # Release against header resistance, recorded in doc/
