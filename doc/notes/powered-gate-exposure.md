@@ -46,7 +46,7 @@ The sizes of the built cell were run at every corner, header 0 (open), 10 and 1 
 | ff_hot | 1.949 | open, 2 ns | 0.787 | 716 (open, 10 ns) |
 | ff_cold | 1.966 | open, 2 ns | 0.912 | 484 (open, 10 ns) |
 
-The case that failed first now reads 1.873 V, and its hold is 1124 ns (ff_cold, 1 ohm, 10 ns). With an open header the rail discharges into the clamp and TRIG follows it down, so the hold is shorter, while CORE stays below 2.0 V over the whole 2 us window. The steering figures of the same runs are those of the steering cell as before (3.009 V across the steering PMOS at -2 kV, ff_cold, 1 ohm, 2 ns, and 2.451 V on the steering NMOS stack at +2 kV, ff_hot, open, 2 ns), so powered_steer_oxide, powered_steer_pmos_vds and powered_steer_nmos_vds still miss.
+The case that failed first now reads 1.873 V, and its hold is 1124 ns (ff_cold, 1 ohm, 10 ns). With an open header the rail discharges into the clamp and TRIG follows it down, so the hold is shorter, while CORE stays below 2.0 V over the whole 2 us window. The steering figures of the same runs are those of the steering cell as before (3.009 V across the steering PMOS at -2 kV, ff_cold, 1 ohm, 2 ns, and 2.451 V on the steering NMOS stack at +2 kV, ff_hot, open, 2 ns), so powered_steer_oxide, powered_steer_pmos_vds and powered_steer_nmos_vds still missed in these runs. The revised steering cell (design note "Steering PMOS in a powered negative zap") meets them, and with both cells in place CORE still peaks at 1.966 V at ff_cold, open, 2 ns (signoff sim of hbm_pad_powered at ff_cold, ff_hot and ss_cold, every header, edge and sign, extracted core, schematic pad).
 
 The other rows were run with the built cell, extracted core and schematic pad, as listed below.
 
