@@ -183,9 +183,13 @@ print i_pad_net
 
 def isolation_size(netlist):
     """Parameters of the rppd instance in pad_secondary, for a copy of it alone."""
-    found = re.findall(r"(?im)^x\w*\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$", pathlib.Path(netlist).read_text())
+    # The steering cell holds an rppd of its own, so only pad_secondary is read.
+    cell = re.search(r"(?ims)^\.subckt\s+pad_secondary\b.*?^\.ends\b", pathlib.Path(netlist).read_text())
+    if cell is None:
+        raise BenchError(f"{netlist}: no pad_secondary subcircuit")
+    found = re.findall(r"(?im)^x\w*\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$", cell[0])
     if len(found) != 1:
-        raise BenchError(f"{netlist}: expected one rppd instance, found {len(found)}")
+        raise BenchError(f"{netlist}: expected one rppd instance in pad_secondary, found {len(found)}")
     return found[0].strip()
 
 

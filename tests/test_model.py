@@ -183,6 +183,23 @@ def test_isolation_size_from_netlist(tmp_path):
     assert model_bench.isolation_size(netlist) == "w=2u l=16u m=1 b=0"
 
 
+def test_isolation_size_skips_other_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pad_steer PAD VDD VSS\n"
+                       "XRFOLLOW PAD FOLLOW VSS rppd w=0.5u l=3u m=1 b=0\n.ends\n"
+                       ".subckt pad_secondary PAD CORE GATE TRIG VSS\n"
+                       "XRISO PAD CORE VSS rppd w=2u l=16u m=1 b=0\n.ends\n"
+                       ".subckt other A B\nXR3 A B B rppd w=1u l=1u\n.ends\n")
+    assert model_bench.isolation_size(netlist) == "w=2u l=16u m=1 b=0"
+
+
+def test_isolation_size_needs_the_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pad_steer PAD VDD VSS\nXRFOLLOW PAD FOLLOW VSS rppd w=0.5u l=3u\n.ends\n")
+    with pytest.raises(model_bench.BenchError, match="pad_secondary"):
+        model_bench.isolation_size(netlist)
+
+
 @pytest.mark.parametrize("lines", [[], ["XR1 PAD CORE VSS rppd w=2u l=8u", "XR2 PAD CORE VSS rppd w=2u l=8u"]])
 def test_isolation_size_needs_one_resistor(tmp_path, lines):
     netlist = tmp_path / "cells.spice"
