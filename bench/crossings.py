@@ -16,7 +16,8 @@ CONFIG  = "bench/crossings.toml"
 RESULTS = ROOT / "doc/crossings.csv"
 RUNS    = ROOT / "build/crossings"
 
-CORNERS = ["ss_cold_bcs", "ff_hot_low_wcs", "ss_hot_wcs", "ff_cold_bcs"]
+CORNERS = ["ss_cold_bcs", "ff_hot_low_wcs", "ss_hot_wcs", "ff_cold_bcs",
+           "tt_high", "ss_cold_high", "ss_cold_high_bcs", "ss_hot_high"]
 
 BENCHES = {
     "hbm_vdd": ["--at", "zap=2000", "--at", "rise=2"],
