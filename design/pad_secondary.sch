@@ -49,9 +49,10 @@ body=VSS
 spiceprefix=X}
 N -400 -200 -280 -200 {lab=GATE}
 C {lab_pin.sym} -280 -140 0 0 {name=l_sg2 sig_type=std_logic lab=SG}
-T {about 50 kOhm: GATE lifts SG within 0.3 ns, and the
-detector outdrives it while GATE is held low;
-also the pull-down of SG in operation} -560 -120 0 0 0.2 0.2 {layer=8}
+T {about 50 kOhm: GATE lifts SG, at most a diode above CORE
+since SG is MDET's drain in its well; the
+detector outdrives it while GATE is held low; also
+the pull-down of SG in operation} -560 -120 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MDET
 w=4u
 l=0.2u
@@ -65,4 +66,4 @@ C {lab_pin.sym} 320 -100 0 1 {name=l_core2 sig_type=std_logic lab=CORE}
 C {lab_pin.sym} 320 -70 0 1 {name=l_sg3 sig_type=std_logic lab=SG}
 T {detector, on once CORE passes TRIG by a threshold;
 0.2 um fires 30 mV lower than 0.3 um for the same
-leakage, about 3 nA with CORE at VDD; well on CORE} 360 -60 0 0 0.2 0.2 {layer=8}
+leakage, about 6 nA with CORE at VDD; well on CORE} 360 -60 0 0 0.2 0.2 {layer=8}

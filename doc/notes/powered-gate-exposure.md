@@ -18,7 +18,7 @@ The cell pad_secondary gained a TRIG port, which rail_clamp brings out. Its devi
 | MDET | sg13_lv_pmos 4 um by 0.2 um, well on CORE | CORE to SG, gate TRIG | detector, on once CORE passes TRIG by a threshold |
 | RSG | rhigh 0.5 um by 18 um, about 50 kOhm | GATE to SG | GATE's path to SG, and SG's pull-down in operation |
 
-RSG lets both paths drive the one secondary. In a powered zap GATE is held low by the driver's last-stage NMOS, and the detector lifts SG against the 50 kOhm, which puts at most about 40 uA into GATE. In an unpowered zap GATE lifts SG through RSG within about 0.3 ns, while the detector, with TRIG still near 0 V, already follows CORE. The BigFET gate sees only MSEC's few femtofarads behind 50 kOhm. MDET's well is on CORE so that no junction faces TRIG. In a negative zap its drain junction to the well conducts from SG through RSG, which leaves SG a few tenths of a volt below VSS and MSEC off.
+RSG lets both paths drive the one secondary. In a powered zap GATE is held low by the driver's last-stage NMOS, and the detector lifts SG against the 50 kOhm, which puts at most about 40 uA into GATE. In an unpowered zap GATE lifts SG through RSG, while the detector, with TRIG still near 0 V, already follows CORE. SG is MDET's drain, a p+ junction in the well on CORE, so GATE can lift SG to at most a diode drop above CORE (GATE 1.95 V, SG 1.35 V and CORE 1.33 V at ss_hot, +2 kV, 2 ns, from the independent review's scratch copy of hbm_pad). The BigFET gate sees only MSEC's few femtofarads behind 50 kOhm. MDET's well is on CORE so that no junction faces TRIG. In a negative zap its drain junction to the well conducts from SG through RSG, which leaves SG a few tenths of a volt below VSS and MSEC off.
 
 The attempts are listed below (hbm_pad_powered, +2 kV, extracted core, schematic pad). The initial spike at the 2 ns edge sets the worst case, where CORE peaks 0.45 ns after the step, before GATE is up. Larger RSG slowed SG, and a wider MSEC or a larger rppd bought little.
 
@@ -60,7 +60,7 @@ The other rows were run with the built cell, extracted core and schematic pad, a
 | ramp_current | ramp, five corners, 8 samples | 0.027 mA at ff_hot, sample 5 |
 | release_current, release_falls | release, event 2, header 1, rise 2, ff_hot and ff_cold | 1.68 uA and one fall at ff_hot |
 
-The detector adds about 0.02 nA to the pad leakage at mid-supply, where its gate is 0.66 V above its source. With the pad at VDD its gate-source voltage is zero and it leaks 3.2 nA into GATE at ff and 85 C (5.0 nA if TRIG sits 20 mV below the rail), from an operating point of pad_secondary alone with the front-end gate removed. On the 5 us ramp TRIG lags the rail by tens of millivolts and CORE is at most the rail, so the detector stays off and puts no load on TRIG beyond its gate capacitance.
+The detector adds about 0.02 nA to the pad leakage at mid-supply, where its gate is 0.66 V above its source. With the pad at VDD its gate-source voltage is zero and it leaks 3.2 nA into GATE at ff and 85 C in that cell alone, and about 5.7 nA in the leakage bench at ff_hot with pad_level at 1.32 V (the secondary's share rises from 3.36 to 9.07 nA, independent review, extracted core, schematic pad) (5.0 nA if TRIG sits 20 mV below the rail), from an operating point of pad_secondary alone with the front-end gate removed. On the 5 us ramp TRIG lags the rail by tens of millivolts and CORE is at most the rail, so the detector stays off and puts no load on TRIG beyond its gate capacitance.
 
 The peak voltages of the new devices were read from reruns of the worst decks of these sweeps. MDET saw at most 1.53 V drain to source (limit 2.2 V) and 2.22 V gate to source (ff_cold, -2 kV, 1 ohm, 2 ns, with TRIG at the rail and CORE at -0.91 V, against the 2.8 V oxide limit). MSEC saw at most 1.97 V drain to source, its figure in powered_secondary_vds, and 1.35 V gate to source. The planted fault secondary_gate_on_vss, regenerated for the new cell, still fails gate_peak: CORE reaches 3.070 V at tt, +2 kV, 2 ns (hbm_pad on a patched copy, extracted core, schematic pad).
 
