@@ -514,3 +514,46 @@ change and ran its own simulations.
        datasheet gives each cell's area with what sets it. The supply-step
        threshold is recorded.
      - The CI log, the datasheet's area table, ``make supply-step``.
+   * - V1
+     - Powered +2 kV pad zap at 1.32 V with slow or typical process (crossings
+       ss_cold_high_bcs, ss_cold_high, ss_hot_high and tt_high), header open,
+       2 ns edge. CORE reaches 2.124, 2.092, 2.085 and 2.029 V against the
+       2.0 V of powered_secondary_vds, 0.41 ns after the step with SG only at
+       1.01 V. The detector is referred to TRIG, which sits at the pre-zap
+       rail, so CORE's peak rises with the supply. The locked corners at
+       1.32 V are both fast.
+     - medium
+     - Not mended. The reviewer's trials (scratch decks) reached 1.743 V
+       with a 6 um by 6 um cap_cmim from CORE to SG, an 8 um detector and a
+       4.2 kOhm rppd, but raised the detector oxide in the powered -2 kV zap
+       to 2.66 V and were not run for leakage, noise or the unpowered rows.
+     - ``make crossings`` with the powered pad zap at the four crossings
+       (doc/crossings.csv), and the listed miss in signoff/pending.
+   * - V2
+     - hbm_pad, +2 kV, 2 ns, ss_hot and ss_cold. The pad-side steering PMOS
+       has its gate on the node that follows the pad, so its source-gate
+       voltage passes 0.4 V for only 0.17 to 0.24 ns and the positive zap is
+       carried by the PMOS drain junctions alone (pad 1.18 V above VDD at
+       ss_hot). The specification asks the steering devices to carry the
+       current through junctions and channels together.
+     - low
+     - Not mended. A slower follower node would let the pad-side PMOS
+       conduct through the peak, and every steering row would have to be run
+       again.
+     - The listed miss in signoff/pending.
+   * - V3
+     - hbm_pad, +2 kV, 2 ns, ss_hot. GATE reaches 1.95 V but SG only 1.35 V
+       with CORE at 1.33 V, because SG is the detector's p+ drain in its well
+       on CORE.
+     - low
+     - The schematic note and the design note are corrected. The unpowered
+       rows hold (CORE 1.33 V).
+     - Rows gate_peak and secondary_vds.
+   * - V4
+     - Leakage bench at ff_hot with the pad at VDD (pad_level 1.32 V). The
+       secondary's share rises from 3.36 to 9.07 nA, so the detector leaks
+       about 5.7 nA, twice the figure of its schematic note.
+     - low
+     - The notes are corrected. The pad row is taken at mid-supply, where
+       the detector adds about 0.02 nA.
+     - Row pad_leakage, and the leakage bench with pad_level at VDD.
