@@ -16,12 +16,15 @@ domain is power-gated many times a second.
 
 An RC-triggered BigFET clamps the rail. A rhigh resistor and a cap_cmim
 capacitor detect a fast rise of VDD, a three-stage inverter chain with a
-slow-release hold node drives GATE, and a two-high stack of 2600 um
-sg13_lv_nmos devices carries the discharge through its channels. At the pad,
-gate-tied PMOS units to VDD and two-high NMOS units to VSS steer the current
-into the rails. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary
-NMOS at the protected gate (CORE). Its gate is GATE, so it conducts during a
-zap and is off in operation.
+timed hold drives GATE, and a two-high stack of 2600 um sg13_lv_nmos devices
+carries the discharge through its channels. At the pad, two-high PMOS units
+to VDD and three-high NMOS units to VSS steer the current into the rails, so
+that no device sees the whole pad voltage from either state of the domain.
+Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the
+protected gate (CORE). The secondary is turned on by GATE, and also by a
+detector PMOS once CORE rises above the trigger node TRIG, which holds the
+rail's level from before a zap. It conducts during a zap and is off in
+operation.
 
 ::
 
@@ -33,7 +36,7 @@ zap and is off in operation.
           │   rppd       │                              │           │
           ├───/\/\/──── CORE ──► front-end gate         │           │
           │              │                              │           │
-      pad_steer N    pad_secondary NMOS ◄── GATE ───────┘           │
+      pad_steer N    pad_secondary NMOS ◄─ GATE, TRIG ──┘           │
           │              │                                          │
     VSS ──┴──────────────┴──────────────────────────────────────────┘
 
@@ -56,8 +59,10 @@ datasheet was simulated.
      - two-high stack of 2600 um by 0.13 um sg13_lv_nmos, 2 um fingers
      - extracted, identical fingers merged
    * - pad_steer
-     - 60 PMOS units to VDD, 20 two-high NMOS units to VSS, junction
-       slices, 9.3 ohm estimated series resistance per unit
+     - 60 two-high PMOS units to VDD (pad-side gate on a follower of the
+       pad), 24 three-high NMOS units to VSS (middle gate on a slowed copy
+       of VDD), junction slices, 9.3 ohm (PMOS) and 4.92 ohm (NMOS)
+       estimated series resistance per unit
      - schematic
    * - pad_secondary
      - rppd 2 um by 16 um from PAD to CORE, sg13_lv_nmos 2.4 um by 0.13 um
@@ -160,24 +165,21 @@ The corners pair the trigger's passives with the transistor extremes.
 4 ESD ratings
 =============
 
-Note that sections 4 to 6 and 10 give the figures of the previous clamp
-driver. The driver was reworked for the powered domain (README, section
-Powered domain, gives the new figures and their runs), and these sections are
-to be regenerated from the next CI run.
-
 The figures of sections 4 to 6 come from the CI run of ``signoff run
 signoff/ain_esd.toml`` (``make check`` on a clean clone) that this datasheet
-was written from. The trigger, driver and BigFET are extracted and the pad
-cells are schematic, so signoff reports these rows as met on the schematic.
-Each figure is the worse of the 2 and 10 ns edges unless the table names the
-edge.
+was written from (section 14). The trigger, driver and BigFET are extracted
+and the pad cells are schematic, so signoff reports these rows as met on the
+schematic. Each figure is the worse of the 2 and 10 ns edges unless the
+table names the edge. Sections 4.1 to 4.3 are unpowered, with every node at
+0 V, and sections 4.4 and 4.5 start from the powered domain.
 
 4.1 Rail
 --------
 
 A 2 kV HBM discharge into VDD, with VSS grounded and PAD open, gives the
 peak rail voltages below (row rail_peak, at most 2.4 V). The 2 ns edge is the
-worse one at every corner.
+worse one at every corner. The GATE delay runs from the rail passing 0.5 V to
+GATE passing 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -188,27 +190,27 @@ worse one at every corner.
      - GATE delay, 2 ns edge (ns)
    * - tt
      - 1.883
-     - 1.812
-     - 0.365
+     - 1.813
+     - 0.370
    * - ss_cold
      - 1.948
      - 1.875
-     - 0.367
+     - 0.352
    * - ss_hot
      - 2.084
      - 2.000
-     - 0.354
+     - 0.338
    * - ff_hot
-     - 1.865
+     - 1.866
      - 1.793
-     - 0.362
+     - 0.382
    * - ff_cold
      - 1.765
      - 1.702
-     - 0.376
+     - 0.403
 
 The drawn core alone (configuration clamp_core, row core_rail_peak, fully
-extracted) gives 1.883 V at tt, 2.084 V at ss_hot and 1.765 V at ff_cold.
+extracted) gives the same peaks at tt, ss_hot and ff_cold.
 
 4.2 Protected gate
 ------------------
@@ -216,57 +218,266 @@ extracted) gives 1.883 V at tt, 2.084 V at ss_hot and 1.765 V at ff_cold.
 A 2 kV HBM discharge from PAD to VSS, with VDD left open, gives the peak
 voltage magnitude at CORE below (rows gate_peak, function_typ and function,
 at most 2.8 V). CORE is also the drain of the secondary NMOS, so the same
-figure is held to 2.0 V by the own row secondary_vds. The pad voltage is
-given for reference.
+figure is held to 2.0 V by the own row secondary_vds. The pad voltage and the
+steering stress (own rows steer_oxide, at most 2.8 V, steer_nmos_vds, at
+most 2.0 V, and steer_pmos_vds, at most 2.2 V) are the worst of both signs
+and edges.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - CORE, +2 kV (V)
-     - Edge
      - CORE, -2 kV (V)
      - PAD, +2 kV (V)
+     - Steering oxide (V)
+     - Steering NMOS (V)
+     - Steering PMOS (V)
    * - tt
-     - 1.715
-     - 10 ns
-     - 0.774
-     - 3.117
+     - 1.155
+     - 0.794
+     - 3.118
+     - 1.409
+     - 1.554
+     - 1.008
    * - ss_cold
-     - 1.810
-     - 10 ns
-     - 0.818
+     - 1.206
+     - 0.873
      - 3.210
+     - 1.326
+     - 1.685
+     - 0.957
    * - ss_hot
-     - 1.775
-     - 10 ns
-     - 0.793
-     - 3.263
+     - 1.330
+     - 0.767
+     - 3.264
+     - 1.579
+     - 1.579
+     - 0.956
    * - ff_hot
-     - 1.575
-     - 10 ns
-     - 0.731
+     - 1.116
+     - 0.705
      - 3.045
+     - 1.536
+     - 1.536
+     - 0.935
    * - ff_cold
-     - 1.635
-     - 10 ns
-     - 0.728
+     - 1.040
+     - 0.784
      - 3.028
+     - 1.326
+     - 1.519
+     - 1.020
 
-At the crossings ff_cold_bcs and ss_cold_bcs (``make crossings``,
-doc/crossings.csv), the hold releases while the HBM tail still carries about
-20 mA, and CORE reaches 2.302 and 2.088 V before the trigger fires again.
-These two figures miss the 2.0 V of secondary_vds and are listed in
-signoff/pending (review R5). No other figure of those runs misses a row.
+The detector brings CORE down from 1.810 V (ss_cold, previous design) to
+1.330 V, because it turns the secondary on as soon as CORE passes TRIG, which
+is still near 0 V in an unpowered zap. The positive zap is carried by the
+steering PMOS drain junctions, since the pad-side PMOS gate follows the pad
+(review V2).
+
+CROSSINGS_UNPOWERED
 
 4.3 Hold
 --------
 
 GATE stays above half the rail for the whole 2 us window after a 2 kV zap
-into VDD at every corner and both edges (row hold, at least 400 ns). The
-driver keeps GATE at the decaying rail, so a clamp fired by a fast power-up
-also holds for microseconds with the supply on. The shortest hold at the
-crossings was 623 ns (ff, -20 C, res and cap bcs).
+into VDD at every corner and both edges (rows hold, at least 400 ns, and
+hold_tail, at least 1000 ns).
+
+4.4 Zaps of the powered domain
+------------------------------
+
+A domain that is switched on and off many times a second meets most
+discharges powered. The powered benches hold the supply at the corner's VDD
+through a header of 1 ohm or 10 ohm, or leave the header open with the rail
+still charged to VDD, as just after the domain is switched off. The zap steps
+at 100 ns, after the settled operating point. A 2 kV zap into the charged
+rail gives the peak rail voltages below at the 2 ns edge (own row
+powered_rail_peak, at most 2.4 V). The step delay runs from the zap's step
+to GATE passing the starting rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Open (V)
+     - 10 ohm (V)
+     - 1 ohm (V)
+     - Step delay, open (ns)
+   * - tt
+     - 2.789
+     - 2.693
+     - 2.167
+     - 0.667
+   * - ss_cold
+     - 2.735
+     - 2.639
+     - 2.105
+     - 0.609
+   * - ss_hot
+     - 2.801
+     - 2.683
+     - 2.075
+     - 0.573
+   * - ff_hot
+     - 2.804
+     - 2.708
+     - 2.194
+     - 0.679
+   * - ff_cold
+     - 2.793
+     - 2.712
+     - 2.246
+     - 0.734
+
+The row is met behind 1 ohm at every corner and edge, and missed at the 2 ns
+edge with the header open or at 10 ohm at every corner. At the 10 ns edge it
+reads 2.27 to 2.39 V behind 10 ohm and 2.39 to 2.47 V with the header open.
+The row stands in signoff/pending. The same extracted BigFET with GATE driven to the
+rail by an ideal source holds the rail at the figures below (``make bound``,
+doc/bound.csv, an analysis deck that is no part of the IP). The driver takes
+0.57 to 0.73 ns where the BigFET allows 0.3 ns, and the gate charge needed in
+that time asks for last-stage PMOS near the BigFET's own width, which the
+clamp leakage row does not allow (design note "Clamp fired late from a
+charged rail", eight recorded attempts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ideal GATE at the step (V)
+     - 0.3 ns late (V)
+     - 0.4 ns late (V)
+   * - tt
+     - 1.883
+     - 1.883
+     - 2.101
+   * - ss_cold
+     - 1.948
+     - 1.948
+     - 1.948
+   * - ss_hot
+     - 2.085
+     - 2.085
+     - 2.085
+   * - ff_hot
+     - 1.866
+     - 1.897
+     - 2.294
+   * - ff_cold
+     - 1.766
+     - 1.809
+     - 2.142
+
+A 2 kV zap from PAD to VSS of the powered domain gives the figures below,
+each the worst of the three headers and both edges (own rows
+powered_gate_peak, at most 2.8 V, powered_secondary_vds, at most 2.0 V, and
+the powered steering rows). The worst positive zap is the open header with
+the 2 ns edge at every corner. The powered hold is the shortest over the
+positive zaps, from the step until the secondary's gate falls below half the
+supply. CORE is judged over the whole 2 us window, so the tail after the hold
+is included. The supply charge is the header current from the step, less the
+idle current, over the 2 us window, behind 1 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CORE, +2 kV (V)
+     - CORE, -2 kV (V)
+     - Steering oxide (V)
+     - Steering NMOS (V)
+     - Steering PMOS (V)
+     - Powered hold (ns)
+     - Supply charge (nC)
+   * - tt
+     - 1.913
+     - 0.847
+     - 2.496
+     - 1.622
+     - 1.674
+     - 1460
+     - 102
+   * - ss_cold
+     - 1.858
+     - 0.917
+     - 2.407
+     - 1.758
+     - 1.524
+     - 1853
+     - 41
+   * - ss_hot
+     - 1.847
+     - 0.870
+     - 2.324
+     - 1.607
+     - 1.559
+     - 1568
+     - 55
+   * - ff_hot
+     - 1.947
+     - 0.734
+     - 2.564
+     - 1.574
+     - 1.780
+     - 739
+     - 208
+   * - ff_cold
+     - 1.966
+     - 0.876
+     - 2.647
+     - 1.595
+     - 1.837
+     - 484
+     - 210
+
+The steering oxide peaks in the negative zap behind 10 ohm, where VDD stays
+up while the pad goes to about -1.3 V. The shortest holds come with the open
+header at the 10 ns edge, where the rail discharges into the clamp and TRIG
+follows it down. CORE stays under 2.0 V after the hold because the detector
+keeps the secondary on while the pad sits above TRIG.
+
+CROSSINGS_POWERED
+
+4.5 Release
+-----------
+
+A powered firing must end. The release bench switches the domain on through
+a 1 ohm header by a supply step with a 1 ns edge (event 1), or zaps the pad
+of the powered domain with +2 kV (event 2), and watches 20 us. The supply
+current averaged over the last 5 us must fall back to the clamp leakage (own
+row release_current, at most 2 uA) with at most one fall of GATE through half
+the rail (own row release_falls).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply step, current (uA)
+     - Pad zap, current (uA)
+     - Falls of GATE
+   * - tt
+     - 0.038
+     - 0.037
+     - 1
+   * - ss_cold
+     - 0.007
+     - 0.008
+     - 1
+   * - ss_hot
+     - 0.042
+     - 0.039
+     - 1
+   * - ff_hot
+     - 1.694
+     - 1.670
+     - 1
+   * - ff_cold
+     - 0.077
+     - 0.072
+     - 1
+
+HEADER_SWEEP
 
 5 Supply ramp
 =============
