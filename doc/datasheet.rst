@@ -102,8 +102,8 @@ The IP has four pins.
 ======================
 
 Every figure holds over the conditions below. The five corners are the
-locked corners of the sign-off, and discharges are applied unpowered with
-every node at 0 V.
+locked corners of the sign-off. Discharges are applied unpowered with every
+node at 0 V, and again to the powered domain behind a header (section 4.4).
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +125,11 @@ every node at 0 V.
        CORE for which the secondary stays below 2.0 V (review R7).
    * - Electrode
      - 1 MOhm source impedance
+   * - Header of the powered domain
+     - 1 ohm, 10 ohm, or open with the rail charged to VDD
+   * - Supply steps
+     - below the firing threshold of section 3.1, or the clamp fires and
+       releases once
 
 The corners pair the trigger's passives with the transistor extremes.
 
@@ -161,6 +166,55 @@ The corners pair the trigger's passives with the transistor extremes.
      - 1.32
      - -20
      - wcs
+
+3.1 Supply steps
+----------------
+
+A fast step of the domain's own supply fires the clamp, which then draws a
+few hundred milliamperes from the header for its timed hold and releases
+once (section 4.5). ``make supply-step`` (bench supply_step, doc/supply_step.csv,
+extracted core, schematic pad) holds the supply step volts below VDD for
+5 us and then raises it to VDD through 1 ohm, and brackets the smallest step
+that lifts GATE above half the rail within 10 mV. A user can judge the header
+and the neighbouring domains against the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - 1 ns edge (V)
+     - 10 ns edge (V)
+     - 100 ns edge (V)
+   * - tt
+     - 1.20
+     - 0.394 to 0.403
+     - 0.403 to 0.412
+     - 0.459 to 0.469
+   * - ss_cold
+     - 1.08
+     - 0.489 to 0.498
+     - 0.498 to 0.506
+     - 0.548 to 0.557
+   * - ss_hot
+     - 1.08
+     - 0.422 to 0.430
+     - 0.430 to 0.439
+     - 0.523 to 0.532
+   * - ff_hot
+     - 1.32
+     - 0.258 to 0.263
+     - 0.263 to 0.268
+     - 0.309 to 0.315
+   * - ff_cold
+     - 1.32
+     - 0.371 to 0.376
+     - 0.371 to 0.376
+     - 0.407 to 0.412
+
+Each cell gives the largest step that held and the smallest that fired. The
+lowest threshold is 0.26 V at ff_hot. A step of 0.24 V in 10 ns at ff_hot no
+longer fires the clamp as built (review Q3).
 
 4 ESD ratings
 =============
@@ -275,7 +329,13 @@ is still near 0 V in an unpowered zap. The positive zap is carried by the
 steering PMOS drain junctions, since the pad-side PMOS gate follows the pad
 (review V2).
 
-CROSSINGS_UNPOWERED
+The shortest bench of each block was also run at eight crossings that the
+locked corners leave out (``make crossings``, doc/crossings.csv, extracted
+core, schematic pad): slow and cold with the shortest trigger constant, fast
+and hot at 1.08 V with the longest, each process against the opposite
+passives, and slow and typical process at 1.32 V. No unpowered figure misses
+a row there. CORE peaks at 1.344 V (ss, -20 C, res and cap bcs), the rail at
+2.084 V, and the ramp current at 0.066 mA (ff, 85 C, 1.08 V, wcs).
 
 4.3 Hold
 --------
@@ -437,7 +497,15 @@ header at the 10 ns edge, where the rail discharges into the clamp and TRIG
 follows it down. CORE stays under 2.0 V after the hold because the detector
 keeps the secondary on while the pad sits above TRIG.
 
-CROSSINGS_POWERED
+The powered pad zap was also run at the crossings, every header, both signs,
+2 ns edge (``make crossings``). At 1.32 V with slow or typical process, CORE
+passes the 2.0 V of powered_secondary_vds in eleven runs, up to 2.124 V (ss,
+-20 C, res and cap bcs, header open), because the detector is referred to the
+rail's level before the zap, which is highest there, while the slow devices
+turn the secondary on later. The locked corners at 1.32 V are both fast. The
+case stands in signoff/pending (review V1). At ff_cold_bcs CORE reaches
+1.998 V. The steering rows hold at every crossing (oxide at most 2.647 V,
+NMOS 1.776 V, PMOS 1.840 V).
 
 4.5 Release
 -----------
@@ -477,7 +545,14 @@ the rail (own row release_falls).
      - 0.072
      - 1
 
-HEADER_SWEEP
+``make header-sweep`` (doc/header_sweep.csv, extracted core, schematic pad)
+runs the release bench at headers of 0.05, 0.3, 1, 3 and 10 ohm and open, at
+the five corners and the eight crossings, and holds every header to the
+release rows. None of its 286 figures misses them. The highest tail current
+is 1.694 uA (ff_hot, supply step, 3 ohm), and no run gives more than one fall
+of GATE. With the previous pad cells the open header at ss_cold_bcs gave two
+falls (design note "Second firing on a floating rail"). With the stacked
+steering cell that case gives none.
 
 5 Supply ramp
 =============
@@ -492,18 +567,18 @@ of 8 fixed-seed mismatch samples at each corner.
    * - Corner
      - Peak BigFET current (mA)
    * - tt
-     - 0.0063
+     - 0.0076
    * - ss_cold
-     - 0.0103
+     - 0.0027
    * - ss_hot
-     - 0.0049
+     - 0.0046
    * - ff_hot
-     - 0.0347
+     - 0.0272
    * - ff_cold
-     - 0.0073
+     - 0.0135
 
-The highest figure at the crossings was 0.199 mA (ff, 85 C, 1.08 V, res and
-cap wcs).
+The highest figure at the crossings was 0.066 mA (ff, 85 C, 1.08 V, res and
+cap wcs, one nominal sample).
 
 6 Leakage
 =========
@@ -512,39 +587,50 @@ The leakage figures are settled currents with the pad at half the supply.
 The clamp and pad rows are taken at 1.32 V and 85 C at each corner's
 process and passives, and the total at 1.2 V and 27 C at tt. The pad figure
 is the sum of the magnitudes of the steering PMOS, steering NMOS and
-secondary currents. The net pad current sets the electrode error of section
-9.
+secondary currents, where the secondary's share is what enters at PAD and
+does not leave at CORE, so that the detector's current into GATE counts. The
+net pad current sets the electrode error of section 9. The clamp network is
+also given as its BigFET, driver and trigger parts.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Clamp (uA), max 2
+     - BigFET / driver / trigger (uA)
      - Pad (nA), max 30
      - Net pad current (nA)
    * - tt
-     - 0.308
-     - 4.77
-     - -0.74
+     - 0.350
+     - 0.243 / 0.079 / 0.029
+     - 4.03
+     - 0.51
    * - ss_cold
-     - 0.040
-     - 1.34
-     - -0.99
+     - 0.050
+     - 0.025 / 0.016 / 0.008
+     - 1.27
+     - -0.85
    * - ss_hot
-     - 0.040
-     - 1.34
-     - -0.99
+     - 0.049
+     - 0.025 / 0.016 / 0.008
+     - 1.27
+     - -0.85
    * - ff_hot
-     - 1.422
-     - 26.05
-     - 3.08
+     - 1.674
+     - 1.152 / 0.423 / 0.099
+     - 22.24
+     - 11.21
    * - ff_cold
-     - 1.423
-     - 26.05
-     - 3.08
+     - 1.753
+     - 1.152 / 0.504 / 0.097
+     - 22.24
+     - 11.21
 
-The total leakage at 1.2 V and 27 C is 0.030 uA (row total_leakage, at most
-0.5 uA).
+Against the shares of the leakage budget, the BigFET takes 1.15 of its
+1.2 uA, the driver 0.50 of 0.5 uA, and the trigger 0.10 uA, twice its 0.05 uA
+share. The total leakage at 1.2 V and 27 C is 0.037 uA (row total_leakage, at
+most 0.5 uA). With the pad at VDD (pad_level 1.32 V) the detector conducts
+most, and it adds about 5.7 nA at ff_hot (review V4).
 
 7 Peak rail voltage from 0.5 to 4 kV
 ====================================
@@ -553,7 +639,9 @@ The Python model of section 13 gives the peak rail voltage against the HBM
 charge voltage. Its parameters come from block runs of the same corner, and
 it is compared with hbm_vdd on the extracted core at 0.5, 2 and 4 kV. The
 curves below were made by ``make curves`` at tt and ss_hot (model, with the
-transistor points extracted core and schematic pad cells).
+transistor points extracted core and schematic pad cells) before the pad
+cells were revised for the powered domain. The zap goes into VDD with PAD
+open, and the 2 kV points equal those of the CI run at both corners.
 
 .. image:: plots/rail_peak_curve.png
 
@@ -604,31 +692,31 @@ below come from the CI run of section 4.
    * - tt
      - 1.890 / 1.883
      - 0.37
-     - 2.91
+     - 2.92
      - 0.55
      - 2.857
    * - ss_cold
      - 1.956 / 1.948
      - 0.44
-     - 3.69
+     - 3.34
      - 0.65
      - 2.976
    * - ss_hot
      - 2.093 / 2.084
-     - 0.44
-     - 3.32
-     - 0.61
+     - 0.43
+     - 3.36
+     - 0.62
      - 3.280
    * - ff_hot
-     - 1.871 / 1.865
-     - 0.32
-     - 2.19
-     - 0.46
+     - 1.871 / 1.866
+     - 0.31
+     - 2.44
+     - 0.47
      - 2.853
    * - ff_cold
      - 1.771 / 1.765
      - 0.31
-     - 2.27
+     - 2.41
      - 0.46
      - 2.629
 
@@ -667,12 +755,12 @@ but the kit's models show no snapback or breakdown.
    * - tt
      - 1.651 / 2.418
      - 0.76
-     - 2.833 / 3.773
-     - 0.94
+     - 2.834 / 3.774
+     - 0.93
    * - ss_cold
      - 1.710 / 2.509
      - 0.81
-     - 2.921 / 3.890
+     - 2.922 / 3.891
      - 0.97
    * - ss_hot
      - 1.808 / 2.737
@@ -682,7 +770,7 @@ but the kit's models show no snapback or breakdown.
    * - ff_hot
      - 1.625 / 2.411
      - 0.77
-     - 2.751 / 3.714
+     - 2.752 / 3.715
      - 0.95
    * - ff_cold
      - 1.555 / 2.242
@@ -692,8 +780,8 @@ but the kit's models show no snapback or breakdown.
 
 The rail rating of section 4.1 holds at 2 kV HBM, about 1.33 A. At 2 A TLP
 the clamp reads 2.24 to 2.74 V, and the pad 3.62 to 4.04 V. CORE stays below
-1.47 V at every pad point, highest at the lowest currents, where VDD and with
-it the secondary's gate stay low.
+1.39 V at every pad point (ss_cold). The points come from ``make tlp`` on the
+design of the CI run.
 
 9 Electrode error and isolation noise
 =====================================
@@ -715,40 +803,46 @@ within 5 %. The figures come from the model bench of the CI run.
      - 4kTR (nV rms)
      - Resistance at CORE (ohm)
    * - tt
-     - 0.74
+     - 0.51
      - 72.2
      - 72.2
      - 2103
    * - ss_cold
-     - 0.99
+     - 0.85
      - 69.3
      - 69.3
      - 2295
    * - ss_hot
-     - 0.99
-     - 75.2
-     - 75.2
+     - 0.85
+     - 75.3
+     - 75.3
      - 1915
    * - ff_hot
-     - 3.08
+     - 11.2
      - 75.4
-     - 75.2
+     - 75.3
      - 1915
    * - ff_cold
-     - 3.08
+     - 11.2
      - 69.3
      - 69.3
      - 2295
 
 At ff_hot the .noise figure is 0.2 % above 4kTR, so the other devices on
-CORE add little. The isolation noise is 5.9 nV per root hertz at tt, well below the
-thermal noise of a 1 MOhm electrode (129 nV per root hertz).
+CORE add little. The isolation noise is 5.9 nV per root hertz at tt, well
+below the thermal noise of a 1 MOhm electrode (129 nV per root hertz). The
+electrode error rose from 3.08 to 11.2 mV at the fast corners with the
+stacked steering cell, whose NMOS stack now leaks more than its PMOS.
 
 10 Area and pad capacitance
 ===========================
 
 The drawn cells take the areas below, as signoff reports them for
-clamp_core (CELL.area_um2, extracted layout). The pad cells are not drawn.
+clamp_core (CELL.area_um2 and the extracted wiring capacitance, CI run of
+section 14). The pad cells are not drawn. The core takes 18,211 um2 against
+the 120 um by 120 um (14,400 um2) planned, and the driver's 9.6 pF boost
+capacitor, which the powered turn-on and the slow release need, is most of
+the difference.
 
 .. list-table::
    :header-rows: 1
@@ -756,24 +850,32 @@ clamp_core (CELL.area_um2, extracted layout). The pad cells are not drawn.
    * - Cell
      - Area (um2)
      - Wiring capacitance (fF)
+     - What sets the area
    * - clamp_trigger
      - 1553
      - 19
+     - cap_cmim of 36.5 um by 36.5 um for the 0.2 us constant
    * - clamp_driver
-     - 3547
-     - 264
+     - 10415
+     - 359
+     - the 9.6 pF boost capacitor, drawn as two MIM parts (6400 um2), the
+       hold capacitors CN1 and CN2, and the 300 um last-stage PMOS
    * - clamp_bigfet
      - 6243
      - 2413
+     - two 2600 um stacked devices in 2 um fingers with drain ballast, and
+       the Metal2 and Metal3 buses
    * - Core total
-     - 11344
+     - 18211
+     -
      -
 
 The added pad capacitance is the imaginary part of the pad current at 1 MHz
 with the pad at 0.66 V and CORE open, from ``make pad-cap`` (bench pad_cap
-at vdd = 1.32 V and each corner's temperature, schematic pad cells). With the
-domain unpowered the steering PMOS junction is forward biased at 0.66 V, so
-the figure doubles.
+at vdd = 1.32 V and each corner's temperature, schematic pad cells, run on
+the design of the CI run). With the domain unpowered the steering PMOS
+junctions are forward biased at 0.66 V, so the figure rises. The stacked
+steering cell adds about 0.06 pF to the powered figure of the previous cell.
 
 .. list-table::
    :header-rows: 1
@@ -782,20 +884,20 @@ the figure doubles.
      - Domain at 1.32 V (pF)
      - Domain at 0 V (pF)
    * - tt
-     - 0.130
-     - 0.243
+     - 0.193
+     - 0.249
    * - ss_cold
-     - 0.133
-     - 0.263
+     - 0.197
+     - 0.274
    * - ss_hot
-     - 0.136
+     - 0.202
      - 0.264
    * - ff_hot
-     - 0.127
-     - 0.206
+     - 0.193
+     - 0.219
    * - ff_cold
-     - 0.124
-     - 0.208
+     - 0.186
+     - 0.216
 
 11 Device stress
 ================
@@ -808,8 +910,10 @@ limit is BVDSS of the section Process Control Parameters at minimum length
 the gate limit is the specification's 2.8 V for the thin oxide. ``make stress``
 reads each device at its own terminals in hbm_pad (+2, -2, +1 and +0.5 kV) and
 hbm_vdd (+2 kV), both edges, at the five corners, on the schematic netlists of
-every cell. doc/stress.csv holds every device, with its gate-to-source and
-junction figures and the zap of each peak.
+every cell, and was run on the design of the CI run. doc/stress.csv holds
+every device, with its gate-to-source and junction figures and the zap of
+each peak. The powered zaps are held by the own rows of section 4.4 instead,
+and the stress table does not cover them.
 
 The steering devices are drawn as units, each with its own drain, and the
 netlist assumes the counts and sizes in the table. Each unit's drain junction
@@ -825,68 +929,80 @@ source on PAD), which carry no channel current.
      - BVDSS (V)
      - Peak gate-drain (V)
      - Zap of the drain-source peak
-   * - pad_steer PMOS, gate and source VDD
-     - 60 of 0.3 by 0.4, 4.5 drain perimeter each
-     - 2.084
+   * - pad_steer PMOS at VDD (MPS), gate VDD
+     - 60 of 0.3 by 1.0
+     - 1.568
      - 2.2
-     - 2.084
+     - 1.568
      - hbm_vdd, ss_hot, 2 ns
-   * - pad_steer NMOS upper, gate VDD
-     - 20 of 0.15 by 0.5, 4.5 drain perimeter each
-     - 1.711
+   * - pad_steer PMOS at PAD (MPP), gate on the follower
+     - 60 of 0.3 by 0.4, 4.5 drain perimeter each
+     - 1.020
+     - 2.2
+     - 0.710
+     - hbm_pad +2 kV, ff_cold, 2 ns
+   * - pad_steer NMOS upper (MNU), gate VDD
+     - 24 of 0.15 by 0.5, 5.94 drain perimeter each
+     - 1.686
      - 2.0
-     - 2.084
+     - 2.030
      - hbm_pad +2 kV, ss_cold, 2 ns
-   * - pad_steer NMOS lower, gate VSS
-     - 20 of 0.15 by 0.15
-     - 1.764
+   * - pad_steer NMOS middle (MNM), gate on the slowed VDD
+     - 24 of 0.15 by 0.15
+     - 1.343
      - 2.0
-     - 1.764
+     - 1.967
+     - hbm_pad +2 kV, ss_cold, 2 ns
+   * - pad_steer NMOS lower (MNL), gate VSS
+     - 24 of 0.15 by 0.15
+     - 1.579
+     - 2.0
+     - 1.579
      - hbm_pad +2 kV, ss_hot, 2 ns
-   * - pad_secondary NMOS
+   * - pad_secondary NMOS (MSEC)
      - 1 of 2.4 by 0.13
-     - 1.824
+     - 1.330
      - 2.0
-     - 1.954
-     - hbm_pad +0.5 kV, ss_cold, 10 ns
+     - 0.849
+     - hbm_pad +2 kV, ss_hot, 2 ns
+   * - pad_secondary detector PMOS (MDET)
+     - 1 of 4 by 0.2
+     - 0.849
+     - 2.2
+     - 1.102
+     - hbm_vdd, ss_cold, 10 ns
    * - clamp_bigfet upper
      - 1300 fingers of 2 by 0.13
-     - 1.589
+     - 1.490
      - 2.0
-     - 0.686
-     - hbm_pad +2 kV, ss_hot, 2 ns
+     - 0.381
+     - hbm_vdd, ss_hot, 2 ns
    * - clamp_bigfet lower
      - 1300 fingers of 2 by 0.13
      - 0.353
      - 2.0
      - 1.490
      - hbm_vdd, ff_hot, 2 ns
-   * - clamp_driver first NMOS
-     - 0.3 by 20
+   * - clamp_driver first NMOS (MN1)
+     - 0.6 by 40
      - 1.825
      - 2.0
-     - 1.701
+     - 1.702
      - hbm_vdd, ss_hot, 2 ns
-   * - clamp_driver second PMOS
-     - 12 by 0.26, 3 fingers
-     - 1.825
-     - 2.2
-     - 1.825
-     - hbm_vdd, ss_hot, 2 ns
-   * - clamp_driver last NMOS
-     - 20 by 0.26, 4 fingers
+   * - clamp_driver last NMOS (MN3)
+     - 5 by 0.26
      - 1.825
      - 2.0
-     - 1.825
+     - 1.824
      - hbm_vdd, ss_hot, 2 ns
 
-The other driver devices stay below 0.85 V drain to source. The front-end
-gate on CORE sees at most 1.824 V (hbm_pad +0.5 kV, ss_cold, 10 ns) against
-2.8 V, the junctions of the pad at most 3.26 V against 12 V, and the trigger's
-cap_cmim 1.03 V against its 15 V minimum breakdown. The rppd resistor carries
-2.94 V across it (no voltage limit in the process specification). No device
-passes its limit at the locked corners. The secondary passes 2.0 V at the two
-cold bcs crossings of section 4.2.
+The other driver devices stay below 0.97 V drain to source. The front-end
+gate on CORE sees at most 1.330 V (hbm_pad +2 kV, ss_hot, 2 ns) against
+2.8 V, and every cap_cmim at most 2.0 V against its 15 V minimum breakdown.
+The rppd isolation resistor carries 2.00 V across it (no voltage limit in the
+process specification). No device passes its limit at the locked corners.
+In the powered negative zap the steering oxide reaches 2.647 V (section 4.4),
+the closest any device comes to a limit.
 
 12 Layout
 =========
@@ -957,35 +1073,35 @@ the rail is taken from the 1.8 V step. The parameters of the CI run are below.
      - 0.703
      - 1.223
      - 1.01
-     - 107.3
+     - 106.4
      - 0.2
    * - ss_cold
      - 1.457
      - 0.794
      - 1.135
      - 1.15
-     - 117.7
+     - 116.7
      - 0.2
    * - ss_hot
      - 1.191
      - 0.754
      - 1.119
      - 0.98
-     - 96.9
+     - 95.9
      - 0.2
    * - ff_hot
      - 1.279
      - 0.601
      - 1.286
      - 0.83
-     - 96.9
+     - 95.9
      - 0.2
    * - ff_cold
      - 1.567
      - 0.645
      - 1.320
      - 0.93
-     - 117.6
+     - 116.9
      - 0.2
 
 One model bench run at tt takes 83 s of CPU time (``signoff sim
@@ -998,15 +1114,19 @@ takes about 3 s for one zap.
 
 ``make check`` runs the tests under tests/ and then ``signoff run`` on
 signoff/ain_esd.toml and signoff/clamp_core.toml. The CI run that this
-datasheet quotes ended with these lines:
+datasheet quotes (``.ci/run`` on a clean clone with an empty HOME, 210 tests
+passed) ended with these lines:
 
 ::
 
-    SIGNOFF PASS ain_esd: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    OPEN  spec         24 of 25 items passed, 1310 s
+    PASS  faults       3 of 3 items passed, 710 s
+    SIGNOFF OPEN ain_esd (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS clamp_core: 6 passed; not applicable: lef, rebuilt, goals
 
-Three planted faults are patches that signoff applies to a copy of the
-project. Each must make its check fail.
+The open item is the pending row powered_rail_peak (section 4.4). Four
+planted faults are patches that signoff applies to a copy of the project.
+Each must make its check fail.
 
 .. list-table::
    :header-rows: 1
@@ -1016,16 +1136,21 @@ project. Each must make its check fail.
      - Caught by
      - Figure moved
    * - secondary_gate_on_vss
-     - secondary gate wired to VSS
+     - secondary gate wired to VSS in place of its gate node
      - gate_peak
-     - CORE 3.264 V at ss_hot, 2 ns (fault run of the CI)
+     - CORE 3.203 V at ss_hot, 2 ns (fault run of the CI)
    * - bigfet_half_width
      - BigFET drawn with 325 periods and entered at half width, so LVS matches
      - rail_peak
      - rail 3.039 V at ss_hot, 2 ns (fault run of the CI). The model's rail
        at 2 kV moves from 2.093 to 3.038 V, at 4 kV from 3.280 to 5.134 V,
        and K from 1.191 to 0.639 A/V^alpha (model bench on a patched copy,
-       ss_hot).
+       ss_hot, before the pad cells were revised)
+   * - hold_cap_on_vdd
+     - driver's hold capacitor tied to VDD, drawn and entered alike
+     - ramp_current
+     - BigFET 162.9 mA on the 5 us ramp at ff_hot, sample 3 (fault run of
+       the CI)
    * - bigfet_open_strap
      - MID strap of each BigFET row stops one column short
      - lvs (clamp_core)
@@ -1042,17 +1167,24 @@ The items below stand in signoff/pending, which CI prints.
    * - Item
      - Best figure
      - Reason
-   * - CORE at the cold bcs crossings
-     - 2.302 V (ff_cold_bcs), 2.088 V (ss_cold_bcs), against 2.0 V
-     - The hold releases while the HBM tail still flows. The candidate fixes
-       change the drawn driver or trigger (review R5).
+   * - powered_rail_peak
+     - 2.804 V at ff_hot, header open, 2 ns, against 2.4 V; 2.48 V with the
+       best driver attempt (schematic)
+     - The driver takes 0.57 to 0.73 ns to bring GATE to the starting rail,
+       where the BigFET allows 0.3 ns. Eight attempts are recorded.
+   * - Secondary at the top of the supply
+     - 2.124 V at the ss_cold_high_bcs crossing, header open, 2 ns, against
+       2.0 V
+     - The detector is referred to the pre-zap rail (review V1).
+   * - Steering PMOS channel
+     - no row misses
+     - The positive zap is carried by the PMOS junctions alone (review V2).
    * - Stretch row rail_peak_4kv
      - 3.280 V at ss_hot (model), against 3.0 V
      - Not attempted, a BigFET about 1.2 times wider would be needed.
 
 The figures of this datasheet also rest on three estimates that no simulation
-checks: the 9.3 ohm series resistance of each steering unit (design note
-"Steering series resistance"), the 0.1 ohm bus resistors (design note "Bus
-resistance of the drawn BigFET"), and the current density of the BigFET
-stripes and vias for 150 ns, for which the kit's documents give no limit
-(review C9).
+checks: the series resistance of each steering unit (design note "Steering
+series resistance"), the 0.1 ohm bus resistors (design note "Bus resistance
+of the drawn BigFET"), and the current density of the BigFET stripes and vias
+for 150 ns, for which the kit's documents give no limit (review C9).

@@ -15,64 +15,47 @@ The trigger, driver and BigFET are drawn in Magic and pass DRC and LVS. Every ra
        │   rppd       │                              │           │
        ├───/\/\/──── CORE ──► front-end gate         │           │
        │              │                              │           │
-   pad_steer N    pad_secondary NMOS ◄── GATE ───────┘           │
+   pad_steer N    pad_secondary NMOS ◄─ GATE, TRIG ──┘           │
        │              │                                          │
  VSS ──┴──────────────┴──────────────────────────────────────────┘
 ```
 
 ## 1 Results
 
-doc/datasheet.rst gives every figure with its view and the run that made it. The table below follows it. Each figure is the worst over the five corners, both edges (2 and 10 ns) and both signs where the row has them, and the 8 mismatch samples of the ramp. The row figures come from the CI run of `make check` (`signoff run` on signoff/ain_esd.toml and signoff/clamp_core.toml). In the first configuration the trigger, driver and BigFET are extracted (capacitance only, with the estimated bus resistance of rail_clamp.spice) and the pad cells are schematic, so signoff reports its rows as met on the schematic. The second holds the extracted core alone.
+doc/datasheet.rst gives every figure with its view and the run that made it. The table below follows it. Each figure is the worst over the five corners, both edges (2 and 10 ns), both signs and the three headers (open, 10 ohm, 1 ohm) where the row has them, and the 8 mismatch samples of the ramp. The row figures come from the CI run of `.ci/run` on a clean clone (`make check`, then `signoff run` on signoff/ain_esd.toml and signoff/clamp_core.toml) of the design described above. In the first configuration the trigger, driver and BigFET are extracted (capacitance only, with the estimated bus resistance of rail_clamp.spice) and the pad cells are schematic, so signoff reports its rows as met on the schematic. The second holds the extracted core alone.
 
 | Figure | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns edge | extracted core, schematic pad |
-| core_rail_peak, 2 kV into the clamp alone | at most 2.4 V | 2.084 V | ss_hot, 2 ns edge | extracted |
-| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 1.810 V | ss_cold, +2 kV, 10 ns edge | extracted core, schematic pad |
-| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.715 V | tt, 10 ns edge | extracted core, schematic pad |
-| function, +2 kV pad to VSS | at most 2.8 V | 1.810 V | ss_cold, 10 ns edge | extracted core, schematic pad |
-| hold, GATE above half the rail | at least 400 ns | 2000 ns (whole window) | every corner | extracted core, schematic pad |
-| ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.035 mA | ff_hot, sample 3 | extracted core, schematic pad |
-| clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.423 uA | ff_cold at 85 C | extracted core |
-| pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 26.05 nA | ff_hot | schematic |
-| total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.030 uA | tt | extracted core, schematic pad |
-| model_agreement, rail at 2 kV | at most 10 % | 0.44 % | ss_cold, 2 ns edge | model against extracted core |
+| rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns | extracted core, schematic pad |
+| core_rail_peak, 2 kV into the clamp alone | at most 2.4 V | 2.084 V | ss_hot, 2 ns | extracted |
+| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 1.330 V | ss_hot, +2 kV, 2 ns | extracted core, schematic pad |
+| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.155 V | tt, 10 ns | extracted core, schematic pad |
+| function, +2 kV pad to VSS | at most 2.8 V | 1.330 V | ss_hot, 2 ns | extracted core, schematic pad |
+| hold and hold_tail, GATE above half the rail | at least 400 / 1000 ns | 2000 ns (whole window) | every corner | extracted core, schematic pad |
+| ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.027 mA | ff_hot, sample 5 | extracted core, schematic pad |
+| clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.753 uA (BigFET 1.152, driver 0.504, trigger 0.097) | ff_cold at 85 C | extracted core |
+| pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 22.24 nA | ff_hot, ff_cold | schematic |
+| total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.037 uA | tt | extracted core, schematic pad |
+| model_agreement, rail at 2 kV | at most 10 % | 0.44 % | ss_cold, 2 ns | model against extracted core |
 | rail_peak_4kv (stretch) | at most 3.0 V | 3.280 V, missed | ss_hot | model |
-| steer_oxide, steering gate to drain | at most 2.8 V | 1.764 V | ss_hot, +2 kV, 2 ns edge | schematic |
-| steer_nmos_vds, steering NMOS | at most 2.0 V | 1.764 V | ss_hot, +2 kV, 2 ns edge | schematic |
-| steer_pmos_vds, steering PMOS | at most 2.2 V | 1.688 V | ff_cold, -2 kV, 2 ns edge | schematic |
-| secondary_vds, secondary NMOS | at most 2.0 V | 1.810 V | ss_cold, +2 kV, 10 ns edge | extracted core, schematic pad |
-| Electrode error, 1 MOhm | none | 3.08 mV | ff corners | model from a schematic pad run |
+| steer_oxide, steering gate to drain | at most 2.8 V | 1.579 V | ss_hot, +2 kV, 2 ns | schematic |
+| steer_nmos_vds, steering NMOS | at most 2.0 V | 1.685 V | ss_cold, +2 kV, 2 ns | schematic |
+| steer_pmos_vds, steering PMOS | at most 2.2 V | 1.020 V | ff_cold, +2 kV, 2 ns | schematic |
+| secondary_vds, secondary NMOS | at most 2.0 V | 1.330 V | ss_hot, +2 kV, 2 ns | extracted core, schematic pad |
+| powered_rail_peak, zap into the charged rail | at most 2.4 V | 2.804 V, missed | ff_hot, open, 2 ns | extracted core |
+| powered_gate_peak, powered pad zap | at most 2.8 V | 1.966 V | ff_cold, open, +2 kV, 2 ns | extracted core, schematic pad |
+| powered_secondary_vds | at most 2.0 V | 1.966 V | ff_cold, open, +2 kV, 2 ns | extracted core, schematic pad |
+| powered_steer_oxide | at most 2.8 V | 2.647 V | ff_cold, 1 ohm, -2 kV, 2 ns | schematic |
+| powered_steer_nmos_vds | at most 2.0 V | 1.758 V | ss_cold, open, +2 kV, 2 ns | schematic |
+| powered_steer_pmos_vds | at most 2.2 V | 1.837 V | ff_cold, 1 ohm, -2 kV, 2 ns | schematic |
+| release_current, 1 ohm, supply step or pad zap | at most 2 uA | 1.694 uA | ff_hot, supply step | extracted core, schematic pad |
+| release_falls | at most 1 | 1 at every corner | | extracted core, schematic pad |
+| Electrode error, 1 MOhm | none | 11.2 mV | ff corners | model from a schematic pad run |
 | Isolation noise, 0.5 to 150 Hz | none | 75.4 nV rms | ff_hot | model from a schematic .noise run |
-| Added pad capacitance, pad at 0.66 V | none | 0.136 pF (0.264 pF unpowered) | ss_hot | schematic |
 
-The steering and secondary rows are the project's own. They hold every device on PAD and CORE to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. `make stress` reads every device facing PAD, CORE or the rail against the same limits (doc/stress.csv), and none passes them at the locked corners. The pad still peaks at 3.26 V at +2 kV (ss_hot), shared by the stacked devices. The steering series resistance is an estimate of 9.3 ohm per unit from contacts, vias and metal (design note "Steering series resistance"), and every row holds up to 17 ohm per unit.
+The steering and secondary rows and the powered rows are the project's own. The steering and secondary rows hold every device on PAD and CORE to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The powered rows apply every zap also to a domain held at the corner's supply through a header of 1 or 10 ohm, or with the header open and the rail still charged, since the domain is power-gated many times a second. The delay from the zap's step to GATE at the starting rail is 0.57 to 0.73 ns, where the extracted BigFET with an ideal gate allows 0.3 ns (`make bound`, doc/bound.csv), so powered_rail_peak stays pending with eight recorded driver attempts (design note "Clamp fired late from a charged rail").
 
-The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.7 % at 0.5 kV and within 0.65 % at 4 kV at every corner. The TLP bench gives 1.65 V at 1 A and 2.42 V at 2 A across the rail clamp at tt (extracted core), and 2.83 and 3.77 V from the pad. The drawn cells take 1553 um2 (trigger), 3547 um2 (driver) and 6243 um2 (BigFET), as signoff reports them.
-
-The shortest bench of each block was also run once outside CI at four corner crossings that the locked corners leave out (`make crossings`, doc/crossings.csv, extracted core and schematic pad): slow and cold with the shortest trigger constant, fast and hot at 1.08 V with the longest, and each process against the opposite passives. Two figures missed a row there: at +2 kV with the 2 ns edge, CORE reached 2.302 V (ff, -20 C, res and cap bcs) and 2.088 V (ss, -20 C, bcs) against the 2.0 V of secondary_vds, after the hold released with the HBM tail still flowing. Both stand in signoff/pending. The lowest hold was 623 ns (ff, -20 C, bcs), and the highest ramp current 0.199 mA (ff, 85 C, 1.08 V, wcs).
-
-### 1.1 Powered domain
-
-The driver was reworked so that the clamp fires from a powered domain and lets go of it again (design notes "Clamp fired late from a charged rail" and "Powered firing that never ends"). The figures of the table above come from the previous CI run and predate this driver, except where this section gives new ones. The new figures below are from `signoff sim` runs of single benches at the five corners (extracted trigger and BigFET, schematic pad cells, driver as named), and from the recorded targets.
-
-| Figure | Limit | Worst figure | Where | Run |
-|---|---|---|---|---|
-| release_current, supply step and powered pad zap, 1 ohm | at most 2 uA | 1.70 uA | ff_hot | CI run, extracted core |
-| release_falls | at most 1 | 1 at every corner | | CI run, extracted core |
-| Header sweep, 0.05 ohm to open, corners and crossings | release rows | 1.70 uA, one miss (two falls, open header, ss_cold_bcs) | | make header-sweep, extracted driver |
-| hold and hold_tail | at least 400 / 1000 ns | 2000 ns (whole window) | every corner and crossing | hbm_vdd schematic driver, make crossings extracted |
-| ramp_current | at most 1 mA | 0.066 mA | ff_hot_low_wcs crossing | make crossings, extracted driver |
-| clamp_leakage | at most 2 uA | 1.75 uA | ff_cold at 85 C | CI run, extracted core |
-| powered_rail_peak, charged rail, header open | at most 2.4 V | 2.80 V, missed | ff_hot, 2 ns | CI run, extracted core |
-| gate_step_delay_ns, step to GATE at the starting rail, header open | target 0.3 ns | 0.68 ns (ff_hot), 0.73 ns (ff_cold), missed | 2 ns | signoff sim hbm_vdd_powered, extracted core |
-| Clamp leakage split, BigFET / driver / trigger | none | 1.15 / 0.50 / 0.10 uA | ff_cold at 85 C | signoff sim leakage, extracted core |
-| powered_gate_peak, +2 kV, 1 ohm | at most 2.8 V | 3.14 V, missed | ff_cold, 10 ns | CI run, extracted core |
-| powered_steer_oxide, every header, both signs and edges | at most 2.8 V | 2.647 V | ff_cold, -2 kV, 2 ns, 10 and 1 ohm | signoff sim hbm_pad_powered, extracted core, schematic pad |
-| powered_steer_nmos_vds | at most 2.0 V | 1.758 V | ss_cold, +2 kV, 2 ns, header open | signoff sim hbm_pad_powered, extracted core, schematic pad |
-| powered_steer_pmos_vds | at most 2.2 V | 1.837 V | ff_cold, -2 kV, 2 ns, 10 ohm | signoff sim hbm_pad_powered, extracted core, schematic pad |
-
-The missed rows stand in signoff/pending with their reasons. The charged-rail turn-on is analysed with an ideal gate on the extracted BigFET (`make bound`, design note "Clamp fired late from a charged rail"): GATE at the rail 0.4 ns after the step would hold the rail at 2.29 V or less at every corner. The steering rows come from the revised steering cell (design note "Steering PMOS in a powered negative zap"), which also gives pad_leakage 22.22 nA (ff_hot and ff_cold) and an added pad capacitance of 0.188 pF at tt (0.272 pF unpowered), both schematic, from `signoff sim` runs that predate the next CI run. The datasheet was not rewritten for this driver. Its sections 4 to 6 and 10 still give the figures of the previous driver and must be regenerated from the next CI run.
+The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.4 % at 0.5 kV and within 0.65 % at 4 kV at every corner (CI run). The drawn cells take 1553 um2 (trigger), 10,415 um2 (driver) and 6243 um2 (BigFET), 18,211 um2 in all, as signoff reports them. The recorded targets below were run on the same design. `make crossings` (eight crossings, doc/crossings.csv) misses no unpowered row, but the powered pad zap at 1.32 V with slow or typical process puts up to 2.124 V on the secondary (ss, -20 C, res and cap bcs, open header, 2 ns) against the 2.0 V of powered_secondary_vds, in eleven runs, because the detector is referred to the rail's level before the zap (review V1, listed in signoff/pending). `make header-sweep` (doc/header_sweep.csv) holds the release rows at every header from 0.05 ohm to open at the corners and crossings, at most 1.694 uA and one fall. `make supply-step` (doc/supply_step.csv) gives the smallest supply step that fires the clamp, 0.26 V at ff_hot with a 1 or 10 ns edge and 0.31 V with a 100 ns edge, up to 0.56 V at ss_cold. `make stress` (doc/stress.csv) finds no device over its limit in the unpowered zaps. The TLP bench (`make tlp`, doc/tlp.csv) gives 1.65 V at 1 A and 2.42 V at 2 A across the rail clamp at tt, and 2.83 and 3.77 V from the pad. `make pad-cap` gives 0.19 to 0.20 pF of added pad capacitance powered and 0.22 to 0.27 pF unpowered (schematic).
 
 ## 2 Use
 
@@ -91,8 +74,9 @@ The following targets record results outside CI.
 | Target | Records |
 |---|---|
 | `make sweep` | length sweeps that sized the BigFET and the pad devices (doc/length_sweep.csv, doc/bigfet_options.csv, doc/plots/length_sweep.png) |
-| `make crossings` | the shortest bench of each block at four corner crossings outside the locked set (doc/crossings.csv) |
+| `make crossings` | the shortest bench of each block, and the powered pad zap at every header, at eight corner crossings outside the locked set (doc/crossings.csv) |
 | `make header-sweep` | the release bench at headers from 0.05 ohm to open, at the corners and crossings (doc/header_sweep.csv) |
+| `make supply-step` | the smallest supply step that fires the clamp at 1, 10 and 100 ns edges behind 1 ohm, at every corner (doc/supply_step.csv) |
 | `make bound` | an analysis, no part of the IP: the charged-rail rail peak with GATE of the extracted BigFET driven to the rail by an ideal source 0, 0.3 and 0.4 ns after the step (doc/bound.csv) |
 | `make bus-check` | supply wiring resistance of the drawn BigFET from an rc extraction, against the estimate in rail_clamp.spice |
 | `make plots` | PNG views of the drawn cells (doc/plots/*_layout.png) |

@@ -16,4 +16,4 @@ The header sweep (make header-sweep, doc/header_sweep.csv, extracted core, schem
 With the header open nothing holds the rail. About 0.9 us after the step the HBM capacitor, decaying with its 150 ns constant toward the pad, still holds about 6 V and drives about 3 mA through the steering PMOS into the rail (estimated from the fixture's network, not probed), so once the releasing BigFET carries less than that the rail charges, by 0.7 V in 0.2 us. The trigger sees that rise as an edge and N1 rises from 0.17 to 0.47 V, so the driver lifts GATE for a second, shorter firing that pulls the rail back and ends by 1.66 us. The loop is not self-sustaining, because the tail current falls by a factor of e every 150 ns, so the second firing is the last one. The rail never passes 1.27 V after the first firing.
 
 ## Fix
-None in the circuit. The second firing is the clamp answering a real rise of its own floating rail, it draws no supply current, and it ends within the 2 us window of the zap. A refractory trigger would remove it but is a change to the first stage that every turn-on row would have to be run against again. The case stays in signoff/pending as a listed miss of the header sweep, with this cause.
+None in the circuit. The sequence above was run with the previous steering cell. With the stacked steering cell and the detector in place, the header sweep gives no fall at all in this case and one fall or none everywhere else (make header-sweep, 286 figures, none beyond a row's limit), so the case no longer stands in signoff/pending. The second firing is the clamp answering a real rise of its own floating rail, it draws no supply current, and it ends within the 2 us window of the zap. A refractory trigger would remove it but is a change to the first stage that every turn-on row would have to be run against again.
