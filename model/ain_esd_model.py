@@ -8,6 +8,7 @@ import numpy
 from scipy import integrate, optimize
 
 BOLTZMANN     = 1.380649e-23
+CHARGE        = 1.602176634e-19
 CELSIUS       = 273.15
 ELECTRODE_OHM = 1e6
 NOISE_BAND_HZ = (0.5, 150.0)
@@ -160,7 +161,7 @@ def fit_power_law(volts, amperes):
     return BigFet(math.exp(offset), float(result.x), float(alpha)), error
 
 # ----------------------------------------------------------------------------
-# Electrode error and isolation noise
+# Electrode error, isolation noise and shot noise
 # ----------------------------------------------------------------------------
 
 def electrode_error(pad_current, electrode_ohm=ELECTRODE_OHM):
@@ -172,3 +173,28 @@ def thermal_noise(resistance, temperature_c, band=NOISE_BAND_HZ):
     """RMS thermal noise, sqrt(4kTR (f2 - f1))."""
     low, high = band
     return math.sqrt(4 * BOLTZMANN * (temperature_c + CELSIUS) * resistance * (high - low))
+
+
+def shot_noise(currents, electrode_ohm=ELECTRODE_OHM, band=NOISE_BAND_HZ):
+    """RMS shot noise of the pad's device currents across the electrode, R sqrt(2q sum|I| (f2 - f1)).
+
+    Every device current into or out of the pad counts by its magnitude, since
+    opposing currents cancel in the offset but add their noise.
+    """
+    # Left out: the electrode's own 4kTR, which belongs to the source, and any
+    # flicker of the leakage currents. The pad capacitance (about 1 pF, near
+    # 1 GOhm at 150 Hz) and the pad's own slope resistance (tens of MOhm at
+    # ff and 85 C) are taken as open, so the whole noise current flows
+    # through the electrode.
+    if isinstance(currents, (str, bytes)):
+        raise ModelError(f"pad currents must be a list of numbers, got {currents!r}")
+    try:
+        magnitudes = [abs(float(current)) for current in currents]
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"pad currents must be numbers: {error}") from None
+    if not magnitudes or not all(math.isfinite(value) for value in magnitudes):
+        raise ModelError(f"shot noise needs finite pad currents, got {magnitudes}")
+    low, high = band
+    if not (0 <= low < high) or not electrode_ohm > 0:
+        raise ModelError(f"shot noise needs a band with 0 <= f1 < f2 and a positive electrode, got {band} and {electrode_ohm}")
+    return electrode_ohm * math.sqrt(2 * CHARGE * sum(magnitudes) * (high - low))

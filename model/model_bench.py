@@ -41,6 +41,15 @@ LEAKAGE_VDD   = 1.32
 LEAKAGE_TEMP  = 85.0
 NOISE_POINTS  = 300
 
+# Device currents are taken at 1.32 V at both temperatures, as in the pad
+# leakage row. The top of the supply leaks most, so the shot noise bounds
+# every supply at the corner's process.
+SHOT_TEMPS    = [27.0, 85.0]
+
+# sensed device currents must add up to the pad's own current this closely
+SENSE_AGREEMENT = 1e-3
+SENSE_FLOOR     = 1e-13
+
 ZAPS          = [500, 2000, 4000]
 CURVE_ZAPS    = [500, 1000, 1500, 2000, 2500, 3000, 3500, 4000]
 RISES         = [2, 10]
@@ -169,16 +178,163 @@ x_steer     pad vdd 0        pad_steer
 x_secondary pad core gate vdd 0  pad_secondary"""
 
 
-def pad_leakage(simulator):
-    """Net pad current at 1.32 V and 85 C, pad at mid-supply, GATE held low."""
-    body = PAD_CELL.format(supply=LEAKAGE_VDD, pad=LEAKAGE_VDD / 2) + f"""
-.temp {LEAKAGE_TEMP:g}
-.control
-op
-let i_pad_net = -i(v_pad)
-print i_pad_net
-.endc"""
-    return simulator.run("pad_leakage", "pad leakage", body, ["i_pad_net"])["i_pad_net"]
+# ----------------------------------------------------------------------------
+# Pad device currents
+# ----------------------------------------------------------------------------
+
+# Kit resistors carry ohmic current, which makes no shot noise, so the pad's
+# nodes are followed through them to the devices behind.
+RESISTORS  = {"rppd", "rhigh", "rsil"}
+NODE_COUNT = {"r": 2, "c": 2, "d": 2, "m": 4}
+
+# top-level nets of the pad-cell ports, CORE through v_load to the front-end gate
+CONNECTIONS = {"pad": "pad", "vdd": "vdd", "vss": "0", "core": "core_cell", "gate": "gate", "trig": "vdd"}
+
+
+def subcircuit(text, cell):
+    """Ports and element lines of one subcircuit, continuation lines joined."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)$(.*?)^\.ends\b", text)
+    if found is None:
+        raise BenchError(f"no {cell} subcircuit in the netlist")
+    ports = [token for token in found[1].split() if "=" not in token]
+    lines = []
+    for line in found[2].splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"{cell}: continuation line with nothing before it")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return ports, lines
+
+
+def element_nodes(cell, line):
+    """Nodes of one element line, and whether it is a resistor."""
+    tokens = line.split()
+    kind = tokens[0][0].lower()
+    if kind == "x":
+        positional = []
+        for token in tokens[1:]:
+            if "=" in token:
+                break
+            positional.append(token)
+        if len(positional) < 2:
+            raise BenchError(f"{cell}: cannot read the instance '{line}'")
+        return positional[:-1], positional[-1].lower() in RESISTORS
+    if kind in NODE_COUNT and len(tokens) >= NODE_COUNT[kind] + 2:
+        return tokens[1:1 + NODE_COUNT[kind]], kind == "r"
+    raise BenchError(f"{cell}: cannot read the element '{line}'")
+
+
+def sensed_cell(text, cell, signals):
+    """Copy of a cell with every device terminal on the pad's nodes brought out as a port.
+
+    The pad's nodes are the signal ports and the internal nodes reached from
+    them through resistors. Returns the copy, the cell's own ports, the
+    internal pad nodes and (device, node, port) for each sensed terminal, in
+    the order in which the copy adds them to its ports.
+    """
+    ports, lines = subcircuit(text, cell)
+    port_names = {port.lower() for port in ports}
+    network = {signal.lower() for signal in signals}
+    if not network <= port_names:
+        raise BenchError(f"{cell} has no port {', '.join(sorted(network - port_names))}")
+
+    elements = [(line, *element_nodes(cell, line)) for line in lines if not line.startswith(".")]
+    grown = True
+    while grown:
+        grown = False
+        for _, nodes, resistor in elements:
+            ends = [node.lower() for node in nodes[:2]]
+            if resistor and any(end in network for end in ends):
+                for end in ends:
+                    if end not in network and end not in port_names and end != "0":
+                        network.add(end)
+                        grown = True
+
+    internal = sorted(network - port_names)
+    body, senses = [], []
+    for line in lines:
+        if line.startswith("."):
+            body.append(line)
+            continue
+        tokens = line.split()
+        nodes, resistor = element_nodes(cell, line)
+        if not resistor:
+            for position, node in enumerate(nodes):
+                if node.lower() in network:
+                    port = f"sense_{len(senses)}"
+                    senses.append((tokens[0].lower(), node.lower(), port))
+                    tokens[1 + position] = port
+        body.append(" ".join(tokens))
+    if not senses:
+        raise BenchError(f"{cell}: no device on {', '.join(signals)}")
+
+    added = internal + [port for _, _, port in senses]
+    copy = "\n".join([f".subckt {cell}_sensed {' '.join(ports + added)}", *body, f".ends {cell}_sensed"])
+    return copy, ports, internal, senses
+
+
+def pad_leakage(simulator, temperature):
+    """Net pad current and each pad device's current, 1.32 V, pad at mid-supply, GATE held low."""
+    text = simulator.netlist.read_text()
+    cells, instances, sources, devices = [], [], [], []
+    for cell, prefix, signals in (("pad_steer", "steer", ["PAD"]), ("pad_secondary", "secondary", ["PAD", "CORE"])):
+        copy, ports, internal, senses = sensed_cell(text, cell, signals)
+        unknown = [port for port in ports if port.lower() not in CONNECTIONS]
+        if unknown:
+            raise BenchError(f"{cell} has port {', '.join(unknown)}, which the pad leakage deck does not connect")
+        top = {**{port.lower(): CONNECTIONS[port.lower()] for port in ports},
+               **{node: f"{prefix}_{node}" for node in internal}}
+        nets = [CONNECTIONS[port.lower()] for port in ports] + [top[node] for node in internal]
+        nets += [f"{prefix}_{port}" for _, _, port in senses]
+        cells.append(copy)
+        instances.append(f"x_{prefix} {' '.join(nets)} {cell}_sensed")
+        for index, (device, node, port) in enumerate(senses):
+            sources.append(f"v_{prefix}_{index} {top[node]} {prefix}_{port} 0")
+            devices.append((f"{cell}.{device}", f"i_{prefix}_{index}", f"v_{prefix}_{index}"))
+
+    names = ["i_pad_net", "i_load"] + [name for _, name, _ in devices]
+    lets = "\n".join(f"let {name} = i({source})" for _, name, source in devices)
+    body = "\n".join([
+        f".include {ROOT}/bench/loads.spice",
+        *cells,
+        f"v_supply vdd 0 dc {LEAKAGE_VDD:g}",
+        f"v_pad    pad 0 dc {LEAKAGE_VDD / 2:g}",
+        "v_gate   gate 0 dc 0",
+        "v_load   core_cell core 0",
+        *instances,
+        *sources,
+        f".temp {temperature:g}",
+        ".control",
+        "op",
+        "let i_pad_net = -i(v_pad)",
+        "let i_load = i(v_load)",
+        lets,
+        *(f"print {name}" for name in names),
+        ".endc"])
+    name = f"pad_leakage_{temperature:g}c"
+    values = simulator.run(name, f"pad leakage at {temperature:g} C", body, names)
+
+    currents = {}
+    for device, vector, _ in devices:
+        currents[device] = currents.get(device, 0.0) + values[vector]
+    residual = values["i_pad_net"] - values["i_load"] - sum(currents.values())
+    scale = sum(abs(current) for current in currents.values()) + abs(values["i_load"])
+    if abs(residual) > SENSE_AGREEMENT * scale + SENSE_FLOOR:
+        raise BenchError(f"{name}: the pad devices carry {residual * 1e9:.4g} nA less than the pad, "
+                         "so a path from the pad was not sensed")
+    return values["i_pad_net"], currents
+
+
+def pad_currents(currents):
+    """Current into the pad and out of it, from device currents signed out of the pad."""
+    into = -sum(current for current in currents.values() if current < 0)
+    out = sum(current for current in currents.values() if current > 0)
+    return into, out
 
 
 def isolation_size(netlist):
@@ -288,8 +444,10 @@ def main():
             for rise in spot_rises:
                 transistor[(zap, rise)] = transistor_peak(simulator, zap, rise)
 
-        # electrode and isolation
-        electrode = model.electrode_error(pad_leakage(simulator))
+        # electrode, shot and isolation noise
+        leakage = {temperature: pad_leakage(simulator, temperature) for temperature in SHOT_TEMPS}
+        electrode = model.electrode_error(leakage[LEAKAGE_TEMP][0])
+        shot = {temperature: model.shot_noise(list(currents.values())) for temperature, (_, currents) in leakage.items()}
         noise = isolation(simulator, supply)
         alone = model.thermal_noise(noise["r_alone"], temperature)
         if abs(noise["noise_alone"] / alone - 1) > NOISE_AGREEMENT:
@@ -308,6 +466,12 @@ def main():
         "rail_peak_4kv":            peaks[(4000, worse_edge({rise: peaks[(4000, rise)] for rise in RISES}))],
         "electrode_error_mv":       electrode * 1e3,
         "isolation_noise_nv":       noise["noise_core"] * 1e9,
+        "shot_noise_27c_nv":        shot[27.0] * 1e9,
+        "shot_noise_85c_nv":        shot[85.0] * 1e9,
+        "pad_in_27c_na":            pad_currents(leakage[27.0][1])[0] * 1e9,
+        "pad_out_27c_na":           pad_currents(leakage[27.0][1])[1] * 1e9,
+        "pad_in_85c_na":            pad_currents(leakage[85.0][1])[0] * 1e9,
+        "pad_out_85c_na":           pad_currents(leakage[85.0][1])[1] * 1e9,
         "isolation_4ktr_nv":        thermal_core * 1e9,
         "rail_peak_model_2kv":      peaks[(2000, worse)],
         "rail_peak_transistor_2kv": transistor[(2000, worse)],

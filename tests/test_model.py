@@ -155,6 +155,42 @@ def test_thermal_noise_of_one_kilohm():
     assert model.thermal_noise(1000.0, 27.0) == pytest.approx(4.071e-9 * math.sqrt(149.5), rel=1e-3)
     assert model.thermal_noise(4000.0, 27.0) == pytest.approx(2 * model.thermal_noise(1000.0, 27.0))
 
+
+# 2q 22 nA is 8.40e-14 A/sqrt(Hz), 84.0 nV/sqrt(Hz) across 1 MOhm
+def test_shot_noise_of_22_nanoamperes():
+    assert model.shot_noise([22e-9], band=(0.0, 1.0)) == pytest.approx(83.96e-9, rel=1e-3)
+    assert model.shot_noise([22e-9]) == pytest.approx(83.96e-9 * math.sqrt(149.5), rel=1e-3)
+    assert model.shot_noise([22e-9]) == pytest.approx(1.027e-6, rel=1e-3)
+
+
+def test_shot_noise_follows_electrode_and_current():
+    assert model.shot_noise([22e-9], electrode_ohm=2e6) == pytest.approx(2 * model.shot_noise([22e-9]))
+    assert model.shot_noise([88e-9]) == pytest.approx(2 * model.shot_noise([22e-9]))
+
+
+@pytest.mark.parametrize("currents", [[15e-9, 7e-9], [7e-9, 15e-9], [15e-9, -7e-9], [-7e-9, 15e-9],
+                                      [-15e-9, 7e-9], [7e-9, -15e-9], [-15e-9, -7e-9]])
+def test_opposing_currents_add_their_noise(currents):
+    assert model.shot_noise(currents) == pytest.approx(model.shot_noise([22e-9]), rel=1e-9)
+    assert model.shot_noise(currents) > 1.5 * model.shot_noise([8e-9])
+
+
+def test_zero_current_is_quiet():
+    assert model.shot_noise([0.0]) == 0.0
+    assert model.shot_noise([0.0, -0.0, 0.0]) == 0.0
+
+
+@pytest.mark.parametrize("currents", [[], None, "22e-9", [math.nan], [math.inf, 1e-9], ["leak"], [1e-9, None]])
+def test_garbled_currents_fail(currents):
+    with pytest.raises(model.ModelError):
+        model.shot_noise(currents)
+
+
+@pytest.mark.parametrize("band, electrode", [((150.0, 0.5), 1e6), ((-1.0, 150.0), 1e6), ((0.5, 150.0), 0.0)])
+def test_bad_band_or_electrode_fails(band, electrode):
+    with pytest.raises(model.ModelError):
+        model.shot_noise([22e-9], electrode_ohm=electrode, band=band)
+
 # ----------------------------------------------------------------------------
 # Bench inputs
 # ----------------------------------------------------------------------------
@@ -250,3 +286,111 @@ def test_bench_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     result = subprocess.run([sys.executable, str(ROOT / "model" / "model_bench.py")], capture_output=True, text=True)
     assert result.returncode == 2 and "SIGNOFF_HEADER" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Pad device currents
+# ----------------------------------------------------------------------------
+
+STEER = """.subckt pad_steer PAD VDD VSS
+*.PININFO PAD:B VDD:B VSS:B
+XMP PAD VDD VDD nwell sg13_lv_pmos w=0.3u l=0.4u ng=1 m=60
+RW nwell VDD 9.3 m=60
+XRF PAD follow VSS rppd w=1u l=38u m=1 b=0
+XMF follow follow follow VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
++ m=4
+XMN PAD VSS VSS VSS sg13_lv_nmos w=0.15u l=0.15u ng=1 m=24
+XRV VDD slow VSS rhigh w=0.5u l=18u m=1 b=0
+XCV slow VSS cap_cmim w=8.2u l=8.2u m=1
+.ends
+"""
+
+SECONDARY = """.subckt pad_secondary PAD CORE GATE TRIG VSS
+XRISO PAD CORE VSS rppd w=2u l=16u m=1 b=0
+XMSEC CORE SG VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XRSG GATE SG VSS rhigh w=0.5u l=18u m=1 b=0
+XMDET SG TRIG CORE CORE sg13_lv_pmos w=4u l=0.2u ng=1 m=1
+.ends
+"""
+
+
+def test_sensed_cell_follows_the_pad_through_resistors():
+    copy, ports, internal, senses = model_bench.sensed_cell(STEER, "pad_steer", ["PAD"])
+    assert ports == ["PAD", "VDD", "VSS"] and internal == ["follow"]
+    assert senses == [("xmp", "pad", "sense_0"), ("xmf", "follow", "sense_1"), ("xmf", "follow", "sense_2"),
+                      ("xmf", "follow", "sense_3"), ("xmn", "pad", "sense_4")]
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt pad_steer_sensed PAD VDD VSS follow " + " ".join(f"sense_{index}" for index in range(5))
+    assert "XMP sense_0 VDD VDD nwell sg13_lv_pmos w=0.3u l=0.4u ng=1 m=60" in lines
+    assert "XMF sense_1 sense_2 sense_3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4" in lines
+    assert "XRF PAD follow VSS rppd w=1u l=38u m=1 b=0" in lines and "RW nwell VDD 9.3 m=60" in lines
+    assert "XRV VDD slow VSS rhigh w=0.5u l=18u m=1 b=0" in lines and lines[-1] == ".ends pad_steer_sensed"
+
+
+def test_sensed_cell_takes_core_and_skips_the_isolation_resistor():
+    _, _, internal, senses = model_bench.sensed_cell(SECONDARY, "pad_secondary", ["PAD", "CORE"])
+    assert internal == []
+    assert senses == [("xmsec", "core", "sense_0"), ("xmdet", "core", "sense_1"), ("xmdet", "core", "sense_2")]
+
+
+@pytest.mark.parametrize("text, match", [
+    (STEER.replace("pad_steer", "pad_other"), "no pad_steer"),
+    (STEER.replace("PAD VDD VSS\n", "IN VDD VSS\n", 1), "no port pad"),
+    (STEER.replace("XMN PAD VSS VSS VSS sg13_lv_nmos", "XMN sg13_lv_nmos"), "cannot read"),
+    (STEER.replace("RW nwell VDD 9.3 m=60", "QW nwell VDD VSS npn"), "cannot read"),
+    (".subckt pad_steer PAD VDD VSS\nXRV VDD slow VSS rhigh w=0.5u l=18u\n.ends\n", "no device"),
+])
+def test_garbled_pad_cell_fails(text, match):
+    with pytest.raises(model_bench.BenchError, match=match):
+        model_bench.sensed_cell(text, "pad_steer", ["PAD"])
+
+
+def leakage_run(tmp_path, monkeypatch, printed, netlist=STEER + SECONDARY):
+    run = simulator(tmp_path, monkeypatch, printed)
+    (tmp_path / "cells.spice").write_text(netlist)
+    return run
+
+
+# steer senses 0 to 4 are XMP, XMF three times and XMN, secondary senses 0 to 2 are XMSEC and XMDET twice
+LEAKAGE_PRINT = ("i_pad_net = 4.1e-9\ni_load = 0.3e-9\n"
+                 "i_steer_0 = -6e-9\ni_steer_1 = 0.1e-9\ni_steer_2 = 0\ni_steer_3 = 0.1e-9\ni_steer_4 = 7e-9\n"
+                 "i_secondary_0 = 2.5e-9\ni_secondary_1 = 0.05e-9\ni_secondary_2 = 0.05e-9\n")
+
+
+def test_pad_leakage_sums_each_device(tmp_path, monkeypatch):
+    net, currents = model_bench.pad_leakage(leakage_run(tmp_path, monkeypatch, LEAKAGE_PRINT), 85.0)
+    assert net == pytest.approx(4.1e-9)
+    assert currents == pytest.approx({"pad_steer.xmp": -6e-9, "pad_steer.xmf": 0.2e-9, "pad_steer.xmn": 7e-9,
+                                      "pad_secondary.xmsec": 2.5e-9, "pad_secondary.xmdet": 0.1e-9})
+    into, out = model_bench.pad_currents(currents)
+    assert into == pytest.approx(6e-9) and out == pytest.approx(9.8e-9)
+    deck = (tmp_path / "pad_leakage_85c.sp").read_text()
+    assert ".temp 85" in deck and "v_pad    pad 0 dc 0.66" in deck and "v_supply vdd 0 dc 1.32" in deck
+    assert "x_secondary pad core_cell gate vdd 0 secondary_sense_0" in deck
+    assert "v_steer_1 steer_follow steer_sense_1 0" in deck
+
+
+def test_pad_currents_in_both_orders():
+    assert model_bench.pad_currents({"a": -3e-9, "b": 5e-9}) == pytest.approx((3e-9, 5e-9))
+    assert model_bench.pad_currents({"b": 5e-9, "a": -3e-9}) == pytest.approx((3e-9, 5e-9))
+    assert model_bench.pad_currents({"a": 3e-9, "b": -5e-9}) == pytest.approx((5e-9, 3e-9))
+
+
+def test_unsensed_pad_path_fails(tmp_path, monkeypatch):
+    printed = LEAKAGE_PRINT.replace("i_pad_net = 4.1e-9", "i_pad_net = 5.1e-9")
+    with pytest.raises(model_bench.BenchError, match="not sensed"):
+        model_bench.pad_leakage(leakage_run(tmp_path, monkeypatch, printed), 27.0)
+
+
+def test_silent_leakage_deck_fails(tmp_path, monkeypatch):
+    printed = LEAKAGE_PRINT.replace("i_secondary_2 = 0.05e-9\n", "")
+    with pytest.raises(model_bench.BenchError, match="i_secondary_2"):
+        model_bench.pad_leakage(leakage_run(tmp_path, monkeypatch, printed), 27.0)
+    with pytest.raises(model_bench.BenchError, match="printed no"):
+        model_bench.pad_leakage(leakage_run(tmp_path, monkeypatch, ""), 27.0)
+
+
+def test_unknown_pad_port_fails(tmp_path, monkeypatch):
+    netlist = STEER.replace("PAD VDD VSS\n", "PAD VDD VSS RAIL\n", 1) + SECONDARY
+    with pytest.raises(model_bench.BenchError, match="RAIL"):
+        model_bench.pad_leakage(leakage_run(tmp_path, monkeypatch, LEAKAGE_PRINT, netlist), 27.0)
