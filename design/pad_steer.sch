@@ -24,7 +24,7 @@ ps=2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
 C {lab_pin.sym} 20 -670 0 1 {name=l1 sig_type=std_logic lab=pmos_mid}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -730 0 1 {name=l3 sig_type=std_logic lab=nwell}
+C {lab_pin.sym} 20 -730 0 1 {name=l3 sig_type=std_logic lab=pmos_source}
 C {lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=nwell}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -540 0 0 {name=MPP
 w=0.3u
@@ -33,8 +33,8 @@ ng=1
 m=60
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.06875p
-pd=0.28125u
+ad=0.9639p
+pd=1.6875u
 as=0.0225p
 ps=0.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
@@ -49,8 +49,8 @@ ng=1
 m=900
 model=sg13_lv_pmos
 spiceprefix=X
-ad=0.06875p
-pd=0.28125u
+ad=0.9639p
+pd=1.6875u
 as=1e-18
 ps=1n
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 780 -620 0 0 {name=l10 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 820 -650 0 1 {name=l11 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 820 -620 0 1 {name=l12 sig_type=std_logic lab=nwell}
 C {res.sym} 1000 -620 0 0 {name=RPS
-value=9.3
+value=20.5
 footprint=1206
 device=resistor
 m=60}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1000 -650 0 1 {name=l13 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 1000 -590 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=RF
 w=1u
-l=38u
+l=114u
 b=0
 m=1
 model=rppd
@@ -75,22 +75,54 @@ body=VSS
 spiceprefix=X}
 C {lab_pin.sym} 0 -270 0 1 {name=l15 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 0 -210 0 1 {name=l16 sig_type=std_logic lab=follow}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -240 0 0 {name=MFC
-w=0.15u
-l=0.13u
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -700 0 0 {name=MFU
+w=0.6u
+l=0.5u
 ng=1
-m=4
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=1p
-pd=4u
-as=1e-18
-ps=1n
+ad=0.09p
+pd=0.9u
+as=0.09p
+ps=0.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
-C {lab_pin.sym} 820 -270 0 1 {name=l17 sig_type=std_logic lab=follow}
-C {lab_pin.sym} 780 -240 0 0 {name=l18 sig_type=std_logic lab=follow}
-C {lab_pin.sym} 820 -210 0 1 {name=l19 sig_type=std_logic lab=follow}
-C {lab_pin.sym} 820 -240 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -730 0 1 {name=l17 sig_type=std_logic lab=follow}
+C {lab_pin.sym} 3180 -700 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 -670 0 1 {name=l19 sig_type=std_logic lab=follow_upper}
+C {lab_pin.sym} 3220 -700 0 1 {name=l20 sig_type=std_logic lab=pwell}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -540 0 0 {name=MFM
+w=0.6u
+l=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.09p
+pd=0.9u
+as=0.09p
+ps=0.9u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
+C {lab_pin.sym} 3220 -570 0 1 {name=l63 sig_type=std_logic lab=follow_upper}
+C {lab_pin.sym} 3180 -540 0 0 {name=l64 sig_type=std_logic lab=vdd_slow}
+C {lab_pin.sym} 3220 -510 0 1 {name=l65 sig_type=std_logic lab=follow_lower}
+C {lab_pin.sym} 3220 -540 0 1 {name=l66 sig_type=std_logic lab=pwell}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -380 0 0 {name=MFL
+w=0.6u
+l=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.09p
+pd=0.9u
+as=0.09p
+ps=0.9u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
+C {lab_pin.sym} 3220 -410 0 1 {name=l67 sig_type=std_logic lab=follow_lower}
+C {lab_pin.sym} 3180 -380 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -350 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -380 0 1 {name=l70 sig_type=std_logic lab=pwell}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MNU
 w=0.15u
 l=0.5u
@@ -98,8 +130,8 @@ ng=1
 m=24
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.1377p
-pd=0.37125u
+ad=2.2365p
+pd=3.7075u
 as=0.0225p
 ps=0.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
@@ -137,7 +169,7 @@ ps=2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
 C {lab_pin.sym} 20 230 0 1 {name=l29 sig_type=std_logic lab=nmos_lower}
 C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 290 0 1 {name=l31 sig_type=std_logic lab=pwell}
+C {lab_pin.sym} 20 290 0 1 {name=l31 sig_type=std_logic lab=nmos_source}
 C {lab_pin.sym} 20 260 0 1 {name=l32 sig_type=std_logic lab=pwell}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNJ
 w=0.15u
@@ -146,8 +178,8 @@ ng=1
 m=360
 model=sg13_lv_nmos
 spiceprefix=X
-ad=0.1377p
-pd=0.37125u
+ad=2.2365p
+pd=3.7075u
 as=1e-18
 ps=1n
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
@@ -156,7 +188,7 @@ C {lab_pin.sym} 780 100 0 0 {name=l34 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 820 130 0 1 {name=l35 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=pwell}
 C {res.sym} 1000 100 0 0 {name=RNS
-value=4.92
+value=7.25
 footprint=1206
 device=resistor
 m=24}
@@ -180,32 +212,126 @@ model=cap_cmim
 spiceprefix=X}
 C {lab_pin.sym} 800 490 0 1 {name=l41 sig_type=std_logic lab=vdd_slow}
 C {lab_pin.sym} 800 550 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {res.sym} 1000 -460 0 0 {name=RPC
+value=23
+footprint=1206
+device=resistor
+m=60}
+C {lab_pin.sym} 1000 -490 0 1 {name=l43 sig_type=std_logic lab=pmos_source}
+C {lab_pin.sym} 1000 -430 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {res.sym} 1000 260 0 0 {name=RNC
+value=22.2
+footprint=1206
+device=resistor
+m=24}
+C {lab_pin.sym} 1000 230 0 1 {name=l45 sig_type=std_logic lab=nmos_source}
+C {lab_pin.sym} 1000 290 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MFP
+w=0.3u
+l=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.0225p
+pd=0.3u
+as=0.0225p
+ps=0.3u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
+C {lab_pin.sym} 2420 -730 0 1 {name=l47 sig_type=std_logic lab=PAD}
+C {lab_pin.sym} 2380 -700 0 0 {name=l48 sig_type=std_logic lab=follow_mid}
+C {lab_pin.sym} 2420 -670 0 1 {name=l49 sig_type=std_logic lab=follow_mid}
+C {lab_pin.sym} 2420 -700 0 1 {name=l50 sig_type=std_logic lab=nwell}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -540 0 0 {name=MFQ
+w=0.3u
+l=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.0225p
+pd=0.3u
+as=0.0225p
+ps=0.3u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
+C {lab_pin.sym} 2420 -570 0 1 {name=l51 sig_type=std_logic lab=follow_mid}
+C {lab_pin.sym} 2380 -540 0 0 {name=l52 sig_type=std_logic lab=follow}
+C {lab_pin.sym} 2420 -510 0 1 {name=l53 sig_type=std_logic lab=follow}
+C {lab_pin.sym} 2420 -540 0 1 {name=l54 sig_type=std_logic lab=nwell}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -380 0 0 {name=MFD
+w=2u
+l=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+ad=0.12p
+pd=2.3u
+as=0.12p
+ps=2.3u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
+C {lab_pin.sym} 2420 -410 0 1 {name=l55 sig_type=std_logic lab=follow}
+C {lab_pin.sym} 2380 -380 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -350 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -380 0 1 {name=l58 sig_type=std_logic lab=nwell}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -220 0 0 {name=MFN
+w=0.3u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+ad=0.0225p
+pd=0.3u
+as=0.0225p
+ps=0.3u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
+C {lab_pin.sym} 2420 -250 0 1 {name=l59 sig_type=std_logic lab=follow}
+C {lab_pin.sym} 2380 -220 0 0 {name=l60 sig_type=std_logic lab=follow}
+C {lab_pin.sym} 2420 -190 0 1 {name=l61 sig_type=std_logic lab=PAD}
+C {lab_pin.sym} 2420 -220 0 1 {name=l62 sig_type=std_logic lab=pwell}
 T {two-high PMOS units to VDD} -40 -820 0 0 0.3 0.3 {}
 T {MPS, 60 units of 0.3 um by 1.0 um, gate on VDD, off in operation.
-The longer channel halves the PMOS leakage of the 0.4 um first cut.} 80 -760 0 0 0.2 0.2 {layer=8}
-T {MPP, 60 units of 0.3 um by 0.4 um on PAD, gate on follow. Off while
-a positive zap lifts follow with PAD. In a negative zap follow stops at
-the MFC junction and MPP pulls pmos_mid to about 0.5 V below VSS, so
-MPS and MPP share the rail-to-pad voltage of a powered domain.
-drain 0.72 um by 1.53 um per unit (1.1 um2, 4.5 um), 2 x 4 contacts
-and 2 x 4 Via1, n+ well tap ring of 12 contacts and 12 Via1,
-pmos_mid shared between MPP and MPS and not contacted} 80 -480 0 0 0.2 0.2 {layer=8}
-T {pad follower} -40 -320 0 0 0.3 0.3 {}
-T {RF, rppd 1 um by 38 um, about 10 kOhm. With the MPP gates it
-follows PAD within 0.3 ns and limits the MFC current to 0.1 mA.} 80 -270 0 0 0.2 0.2 {layer=8}
-T {MFC, four n+ diffusions of 1 um by 1 um in the p-well, tapped to VSS.
-Terminals all on follow, so only the drain junction acts.} 880 -200 0 0 0.2 0.2 {layer=8}
+The longer channel halves the PMOS leakage of the 0.4 um first cut.
+Its source has its own resistor RPC, so the channel current is read apart.} 80 -760 0 0 0.2 0.2 {layer=8}
+T {MPP, 60 units of 0.3 um by 0.4 um on PAD, gate on follow. It conducts
+in a positive zap, since the gate window holds follow about 0.6 to 0.8 V
+under PAD. In a negative zap follow stops at MFL and MPP pulls pmos_mid
+under VSS, so MPS and MPP share the rail-to-pad voltage of a powered domain.
+drain stripe 1.26 um by 12.24 um per unit (15.42 um2, 27.0 um), the kit
+diode's stripe width and 1.0 um from the n+ tap ring, so that the kit
+diode's 486 ohm um holds. One row of 32 contacts and 32 Via1, tap ring
+with 32 contacts and 32 Via1 on each long side, pmos_mid strapped.} 80 -480 0 0 0.2 0.2 {layer=8}
+T {gate window of MPP} -40 -320 0 0 0.3 0.3 {}
+T {RF, rppd 1 um by 114 um, about 30 kOhm, holds follow at PAD in
+operation, so MPP is off. Long, so that MFD can pull follow down.} 80 -270 0 0 0.2 0.2 {layer=8}
+T {MFU, MFM and MFL, 0.6 um by 0.5, 0.15 and 0.15 um, gates on VDD,
+vdd_slow and VSS, a copy of the NMOS unit from follow to VSS. It stops
+follow about 0.8 V under VSS in a negative zap, where a junction stopped
+it at 0.9 V and put 2.2 V on MFD in a powered zap, and it shares a
+positive follow over three devices as the unit shares the pad. A single
+device there took 2.76 V. Off in operation.} 3280 -760 0 0 0.2 0.2 {layer=8}
+T {MFP and MFQ, 0.3 um by 0.4 um each, diode-connected in series from
+PAD to follow: follow stays above PAD less two thresholds, well inside
+MPP's 2.8 V oxide.} 2480 -760 0 0 0.2 0.2 {layer=8}
+T {MFD, 2 um by 0.3 um, gate on VDD, pulls follow down once it passes
+VDD by a threshold, so MPP conducts. Its gate is at or below its source
+in operation.} 2480 -420 0 0 0.2 0.2 {layer=8}
+T {MFN, 0.3 um by 0.13 um, diode-connected from follow to PAD, the fast
+downward path: follow stays within a threshold above a falling PAD.} 2480 -260 0 0 0.2 0.2 {layer=8}
 T {three-high NMOS units to VSS} -40 -180 0 0 0.3 0.3 {}
-T {MNU, 24 units of 0.15 um by 0.5 um, gate on VDD, drain on PAD
-drain 1.44 um by 1.53 um per unit (2.2 um2, 5.94 um), 4 x 4 contacts
-and 4 x 4 Via1, p+ tap ring of 24 contacts and 24 Via1.
-24 units rather than 20 keep the powered negative pad above
--1.48 V, where VDD to PAD across the MNU oxide passes 2.8 V.} 80 -40 0 0 0.2 0.2 {layer=8}
+T {MNU, 24 units of 0.15 um by 0.5 um, gate on VDD, drain on PAD.
+drain stripe 1.26 um by 28.4 um per unit (35.78 um2, 59.32 um), the kit
+diode's stripe width and 1.0 um from the p+ tap ring, so that the kit
+diode's 339 ohm um holds. One row of 64 contacts and 64 Via1, tap ring
+with 64 contacts and 64 Via1 on each long side. The perimeter keeps the
+powered negative pad above -1.48 V, where VDD to PAD across the MNU
+oxide passes 2.8 V.} 80 -40 0 0 0.2 0.2 {layer=8}
 T {MNM, 0.15 um by 0.15 um, gate on vdd_slow. It holds nmos_lower
 near the pre-zap rail while a charged rail overshoots, so no
 unit carries the whole pad.} 80 120 0 0 0.2 0.2 {layer=8}
-T {MNL, 0.15 um by 0.15 um, gate on VSS, off in operation.
-Middle diffusions shared and not contacted.} 80 280 0 0 0.2 0.2 {layer=8}
+T {MNL, 0.15 um by 0.15 um, gate on VSS, off in operation. Its source
+has its own resistor RNC. Middle diffusions strapped across the units.} 80 280 0 0 0.2 0.2 {layer=8}
 T {RVS, rhigh 0.5 um by 18 um, about 55 kOhm, with CVS, cap_cmim
 8.2 um by 8.2 um, 0.1 pF: vdd_slow lags VDD by about 6 ns} -40 580 0 0 0.2 0.2 {layer=8}
 T {Each unit's drain junction is netlisted as 16 slices: one on MPP or MNU
@@ -213,30 +339,33 @@ and 15 on MPJ or MNJ. The kit's junction model turns linear above
 1.5 mA per instance, so fewer slices make the pad read high. MPJ and
 MNJ have drain, gate and source all on PAD, so their channels have no
 voltage across them and carry no current. Doubling the slices moves
-pad_peak by less than 20 mV (tests/test_slices.py).} 1200 -820 0 0 0.2 0.2 {layer=8}
-T {series resistance per PMOS unit, 9.3 ohm, maximum values of the
-SG13G2 Process Specification (Contact & Via Resistances, and
-Resistances, Line Width Deltas, Temperature Coefficients)
-  drain contacts    8 x 22 ohm in parallel     2.75
-  drain Via1        8 x 20 ohm in parallel     2.50
-  tap contacts     12 x 22 ohm in parallel     1.83
-  tap Via1         12 x 20 ohm in parallel     1.67
-  Metal1 straps     2 x 0.5 sq x 0.135 ohm     0.14
-  Metal2 fingers    2 x 2 sq x 0.103 ohm       0.41
-  total                                        9.30} 1200 -600 0 0 0.2 0.2 {layer=8}
-T {series resistance per NMOS unit, 4.92 ohm, same sources
-  drain contacts   16 x 22 ohm in parallel     1.38
-  drain Via1       16 x 20 ohm in parallel     1.25
-  tap contacts     24 x 22 ohm in parallel     0.92
-  tap Via1         24 x 20 ohm in parallel     0.83
-  Metal1 straps     2 x 0.5 sq x 0.135 ohm     0.14
-  Metal2 fingers    2 x 2 sq x 0.103 ohm       0.41
-  total                                        4.92
-The NMOS unit carries the whole negative zap, and its drop sets
-how far the pad falls below VSS while VDD is up.} 1200 -340 0 0 0.2 0.2 {layer=8}
-T {The specification lists no sheet resistance of silicided Activ or of
-the wells. Those terms must fit in the margin to the largest tolerable
-value (design note "Steering series resistance"). The resistors sit on
-the rail side so that the drains stay on PAD, and they carry both
-junction and channel current. m is the unit count, since the units are
-identical and their resistors are in parallel.} 1200 -40 0 0 0.2 0.2 {layer=8}
+pad_peak by less than 20 mV (tests/test_slices.py). More slices add
+gate-edge junction leakage and gate capacitance of the slice instances
+that the drawn unit does not have.} 1200 -820 0 0 0.2 0.2 {layer=8}
+T {junction resistor per PMOS unit (RPS), 20.5 ohm. The junction term is
+the kit diodes' 486 ohm um over the unit's 27.0 um; the rest are maximum
+values of the SG13G2 Process Specification (Contact & Via Resistances,
+and Resistances, Line Width Deltas, Temperature Coefficients)
+  junction, diffusion and well  486 / 27.0 um    18.00
+  drain contacts    32 x 22 ohm in parallel       0.69
+  drain Via1        32 x 20 ohm in parallel       0.63
+  tap contacts      64 x 22 ohm in parallel       0.34
+  tap Via1          64 x 20 ohm in parallel       0.31
+  Metal1 straps      2 x 0.5 sq x 0.135 ohm       0.14
+  Metal2 fingers     2 x 2 sq x 0.103 ohm         0.41
+  total                                          20.52} 1200 -600 0 0 0.2 0.2 {layer=8}
+T {junction resistor per NMOS unit (RNS), 7.25 ohm, same sources
+  junction, diffusion and well  339 / 59.32 um    5.71
+  drain contacts    64 x 22 ohm in parallel       0.34
+  drain Via1        64 x 20 ohm in parallel       0.31
+  tap contacts     128 x 22 ohm in parallel       0.17
+  tap Via1         128 x 20 ohm in parallel       0.16
+  Metal1 straps      2 x 0.5 sq x 0.135 ohm       0.14
+  Metal2 fingers     2 x 2 sq x 0.103 ohm         0.41
+  total                                           7.25} 1200 -330 0 0 0.2 0.2 {layer=8}
+T {channel resistors RPC 23 ohm and RNC 22.2 ohm: the same drain
+contacts, Via1 and metal, and 2 source contacts and 2 Via1 per unit.
+The resistors sit on the rail side so that the drains stay on PAD, and
+the benches read the junction and channel currents from them. m is the
+unit count, since the units are identical and their resistors are in
+parallel (design note "Steering series resistance").} 1200 -80 0 0 0.2 0.2 {layer=8}

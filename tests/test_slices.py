@@ -18,9 +18,25 @@ CELLS    = ["pad_steer", "pad_secondary", "clamp_trigger", "clamp_driver", "clam
 LIMIT_V  = 0.020
 
 # ss_hot, where the first cut read the highest pad
-PROCESS, RES, CAP, TEMP = "ss", "bcs", "bcs", 85
+PROCESS, RES, CAP, TEMP, VDD = "ss", "bcs", "bcs", 85, 1.08
 
-# The pad peaks near 5 ns at the 2 ns edge, so 40 ns of the zap is enough.
+# The pad peaks near 5 ns after the 2 ns edge, so 40 ns of the zap is enough.
+# Powered, the domain sits behind a 1 ohm header and the zap steps at 10 ns.
+UNPOWERED = """x_zap pad 0 hbm_source zap={zap} rise=2
+x_dut pad core vdd 0 ain_esd
+.control
+save v(pad)
+tran 0.1n 40n uic
+"""
+POWERED = """v_supply supply 0 {vdd}
+r_header supply vdd 1
+.ic v(vdd)={vdd}
+x_zap pad 0 hbm_step zap={zap} rise=2 start=10n
+x_dut pad core vdd 0 ain_esd
+.control
+save v(pad)
+tran 0.1n 50n
+"""
 DECK = """* pad peak at {slices} slices per unit
 {libraries}
 .temp {temp}
@@ -30,15 +46,12 @@ DECK = """* pad peak at {slices} slices per unit
 {top}
 .include {root}/bench/hbm_fixture.spice
 .include {root}/bench/loads.spice
-x_zap pad 0 hbm_source zap=2000 rise=2
-x_dut pad core vdd 0 ain_esd
-.control
-save v(pad)
-tran 0.1n 40n uic
-meas tran pad_peak max v(pad)
+{stimulus}let pad_magnitude = abs(v(pad))
+meas tran pad_peak max pad_magnitude
 .endc
 .end
 """
+CASES = [(2000, False), (-2000, False), (2000, True), (-2000, True)]
 
 # ----------------------------------------------------------------------------
 # Slicing of the netlist
@@ -85,7 +98,7 @@ def reslice(text, factor):
             line = next(line for line in text.splitlines() if line.split()[:1] == [name])
             edited = line
             for key, value in values.items():
-                edited = re.sub(rf"\b{key}=\S+", f"{key}={value:.6g}", edited)
+                edited = re.sub(rf"\b{key}=\S+", f"{key}={value:.10g}", edited)
             text = text.replace(line, edited)
     return text
 
@@ -106,11 +119,12 @@ def netlists():
     return {cell: (NETLISTS / f"{cell}.spice").read_text() for cell in CELLS}
 
 
-def pad_peak(netlists, steer):
+def pad_peak(netlists, steer, zap=2000, powered=False):
     cells = "\n".join([steer] + [netlists[cell] for cell in CELLS[1:]])
     top = (ROOT / "design/ain_esd.spice").read_text().replace(".include rail_clamp.spice", "")
+    stimulus = (POWERED if powered else UNPOWERED).format(zap=zap, vdd=VDD)
     deck = DECK.format(slices=slices_per_unit(steer), libraries=kit.corner_libraries(PROCESS, RES, CAP),
-                       temp=TEMP, cells=cells, root=ROOT, top=top)
+                       temp=TEMP, cells=cells, root=ROOT, top=top, stimulus=stimulus)
     figures = kit.figures(kit.run(deck))
     assert "pad_peak" in figures, "the run printed no pad_peak"
     return figures["pad_peak"]
@@ -125,12 +139,13 @@ def test_reslice_keeps_the_drawn_junction(netlists):
     assert slices_per_unit(reslice(steer, 2)) == 2 * slices_per_unit(steer)
 
 
-def test_doubling_slices_holds_pad_peak(netlists):
+@pytest.mark.parametrize("zap, powered", CASES, ids=["plus", "minus", "plus_powered", "minus_powered"])
+def test_doubling_slices_holds_pad_peak(netlists, zap, powered):
     steer = netlists["pad_steer"]
     assert slices_per_unit(steer) >= 2
-    drawn = pad_peak(netlists, steer)
-    doubled = pad_peak(netlists, reslice(steer, 2))
-    assert 2.0 < drawn < 6.0, f"pad_peak {drawn} V is no +2 kV zap"
+    drawn = pad_peak(netlists, steer, zap, powered)
+    doubled = pad_peak(netlists, reslice(steer, 2), zap, powered)
+    assert 1.0 < drawn < 6.0, f"pad_peak {drawn} V is no 2 kV zap"
     assert abs(doubled - drawn) < LIMIT_V, f"pad_peak {drawn:.4f} V, {doubled:.4f} V at twice the slices"
 
 

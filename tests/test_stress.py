@@ -119,7 +119,7 @@ def test_steering_nodes_of_the_cell():
     assert devices["x_dut.x_steer.XMNM"]["nodes"]["g"] == "x_dut.x_steer.vdd_slow"
     assert devices["x_dut.x_steer.XMPP"]["nodes"] == {
         "d": "pad", "g": "x_dut.x_steer.follow", "s": "x_dut.x_steer.pmos_mid", "b": "x_dut.x_steer.nwell"}
-    assert devices["x_dut.x_steer.XMPS"]["nodes"]["s"] == "x_dut.x_steer.nwell"
+    assert devices["x_dut.x_steer.XMPS"]["nodes"]["s"] == "x_dut.x_steer.pmos_source"
     assert devices["x_load"]["nodes"]["g"] == "core"
     assert "x_decap" not in devices
 
