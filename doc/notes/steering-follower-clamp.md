@@ -8,3 +8,5 @@ The p-well tap sits behind the NMOS series resistance and falls to -0.3 V in tha
 
 ## Fix
 The clamp junction (MFC) is four 1 um2 n+ diffusions with their own tap to VSS, and RF is 10 kOhm, which cuts the current to about 0.05 mA. In the same scratch run follow then stops near -0.89 V, pmos_mid near -0.5 V, and MPS has 1.87 V. With MPP at 0.4 um the built cell gives MPS 1.84 V (steer_pmos_vds, hbm_pad_powered, ff_cold, header 1, rise 2 ns, -2 kV, `signoff sim`, extracted core, schematic pad). RF with the MPP gates still follows a 2 ns edge, since their time constant is about 0.3 ns.
+
+MFC was later replaced by a three-high NMOS stack from follow to VSS (MFU, MFM, MFL), which stops follow about 0.8 V below VSS (design note "Steering gate window").
