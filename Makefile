@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep crossings header-sweep supply-step bound stress curves tlp pad-cap zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check sweep kit-diode crossings header-sweep supply-step bound stress curves tlp pad-cap zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -113,6 +113,14 @@ doc/plots/%_layout.png: build/gds/%.gds layout/plot_layout.py
 sweep:
 	mkdir -p doc/plots
 	python3 model/length_sweep.py
+
+# ----------------------------------------------------------------------------
+# High-current I-V of the kit's ESD diodes, recorded in doc/
+# ----------------------------------------------------------------------------
+
+# The steering units' junction resistance per perimeter comes from this table.
+kit-diode:
+	python3 model/kit_diode.py --output doc/kit_diode_iv.csv
 
 # ----------------------------------------------------------------------------
 # Corner crossings, recorded in doc/
