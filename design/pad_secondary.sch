@@ -51,8 +51,8 @@ N -400 -200 -280 -200 {lab=GATE}
 C {lab_pin.sym} -280 -140 0 0 {name=l_sg2 sig_type=std_logic lab=SG}
 T {about 300 kOhm: GATE lifts SG, at most a diode above
 CORE since SG is MDET's drain in its well; the pull-down
-of SG in operation; 50 kOhm let the detector lose SG when
-the clamp fired (CORE 2.07 V, ss, 1.32 V, 10 ns edge)} -620 -120 0 0 0.2 0.2 {layer=8}
+of SG in operation; with 50 kOhm the detector lost SG when
+the clamp fired (CORE 1.99 V for 1.94 V, ss, 1.32 V, 10 ns)} -620 -120 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MDET
 w=4u
 l=0.2u
@@ -87,7 +87,7 @@ C {lab_pin.sym} 200 20 0 0 {name=l_ts3 sig_type=std_logic lab=TSLOW}
 C {lab_pin.sym} 200 80 0 0 {name=l_vss4 sig_type=std_logic lab=VSS}
 T {about 400 kOhm and 100 fF, 40 ns: TSLOW holds the
 pre-zap rail while the rail rises before the clamp
-fires (30 mV less on CORE, ss, 1.32 V, 10 ns edge);
+fires (40 mV less on CORE, ss, 1.32 V, 10 ns edge);
 lags TRIG by 10 mV on the 5 us ramp} 240 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 560 -360 0 0 {name=CSG
 w=4u
@@ -99,7 +99,7 @@ C {lab_pin.sym} 560 -390 0 0 {name=l_pad1 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 560 -330 0 0 {name=l_sg4 sig_type=std_logic lab=SG}
 T {4 um by 4 um, about 25 fF: the pad's edge lifts SG
 before the detector fires, which is late when the pad
-idles at VDD (CORE 1.82 V against 2.12 V without it,
+idles at VDD (CORE 1.82 V against 2.22 V without it,
 +2 kV, 2 ns edge, ss, 1.32 V); larger pulls SG down
 further when the clamp fires and the pad falls} 600 -430 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -100 0 0 {name=MSGD
@@ -115,5 +115,5 @@ C {lab_pin.sym} 600 -100 0 1 {name=l_vss2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 -70 0 1 {name=l_vss3 sig_type=std_logic lab=VSS}
 T {n+ diffusion on SG, gate off: holds SG a diode
 below VSS when CSG pulls it down in a negative
-zap (-0.90 V, -0.99 V with 1 um); no drain
+zap (-0.90 V at ff, -2 kV from VDD); no drain
 voltage, so no leakage in operation} 640 -60 0 0 0.2 0.2 {layer=8}

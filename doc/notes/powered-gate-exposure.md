@@ -65,3 +65,7 @@ The detector adds about 0.02 nA to the pad leakage at mid-supply, where its gate
 The peak voltages of the new devices were read from reruns of the worst decks of these sweeps. MDET saw at most 1.53 V drain to source (limit 2.2 V) and 2.22 V gate to source (ff_cold, -2 kV, 1 ohm, 2 ns, with TRIG at the rail and CORE at -0.91 V, against the 2.8 V oxide limit). MSEC saw at most 1.97 V drain to source, its figure in powered_secondary_vds, and 1.35 V gate to source. The planted fault secondary_gate_on_vss, regenerated for the new cell, still fails gate_peak: CORE reaches 3.070 V at tt, +2 kV, 2 ns (hbm_pad on a patched copy, extracted core, schematic pad).
 
 The margin is smallest at the fast corners with the open header and the 2 ns edge (34 mV at ff_cold). A larger margin would need a detector that fires below TRIG plus one PMOS threshold, or more capacitance on CORE, which adds to the pad capacitance.
+
+## Idle level of the pad
+
+The runs above start with the pad where the leakages leave it, about 0.57 V. An input that idles at VDD or at VSS through its electrode is a normal state, so hbm_pad_powered now holds the pad at VDD (idle = 1) or at VSS (idle = -1) through 1 MOhm, or leaves it at its own level (idle = 0), and prints the oxide figures of the detector and the secondary. From VDD the cell above reached 2.003 V on CORE at ss_cold_high behind 1 ohm with the 10 ns edge, and a trial with a capacitor from CORE to SG reached 2.17 V at ss_cold_high_bcs with the header open and the 2 ns edge. The cell was reworked for it, as described in the design note "Secondary at the top of the supply and from every idle level", which also gives the oxide figures from each idle level.
