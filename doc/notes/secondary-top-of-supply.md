@@ -24,13 +24,13 @@ The detector's gate is now a slowed copy of TRIG (TSLOW), so it keeps the level 
 | CSG | cap_cmim 4 um by 4 um, about 25 fF | PAD to SG | new, the kick on the zap's edge |
 | MSGD | sg13_lv_nmos 2 um by 0.13 um, gate, source and bulk on VSS | drain on SG | new, n+ diffusion that holds SG a diode below VSS |
 
-No new device sits on CORE, so the CORE capacitance is unchanged. CSG adds about 25 fF at the pad, and CTS about 100 fF at TRIG behind 400 kOhm, against the trigger's 2 pF. In operation TSLOW equals TRIG, so the detector is off as before. On the 5 us ramp TSLOW lags TRIG by about 10 mV. RISO is unchanged, so the isolation noise stays at the 72 nV rms from 0.5 to 150 Hz of the design note on the secondary's drain stress (the model bench was not rerun).
+No new device sits on CORE, so the CORE capacitance is unchanged. CSG adds about 25 fF at the pad, and CTS about 100 fF at TRIG behind 400 kOhm, against the trigger's 2 pF (both from the drawn area, make pad-cap was not rerun). In operation TSLOW equals TRIG, so the detector is off as before. On the 5 us ramp TSLOW lags TRIG by about 10 mV. RISO is unchanged, so the isolation noise stays at the 72 nV rms from 0.5 to 150 Hz of the design note on the secondary's drain stress (the model bench was not rerun).
 
 CSG pulls SG down whenever the pad falls. In a powered -2 kV zap with the pad idling at VDD, SG would follow the pad's 2.6 V fall, which is the failure of the trial with a capacitor from CORE to SG (SG at -1.82 V, detector gate-to-drain 3.12 V). MSGD's drain junction holds SG at -0.90 V there, and the detector's gate-to-drain reaches 2.19 V (ff_cold, 1 ohm, 2 ns). With a 1 um MSGD the interim cell reached -0.99 V.
 
 ## 4 Attempts
 
-Each attempt was run on two cases with the pad idling at VDD (hbm_pad_powered, +2 kV, extracted core, schematic pad): A at ss_cold_high behind 1 ohm with the 10 ns edge, and B at ss_cold_high_bcs with the header open and the 2 ns edge. The crossings are those of make crossings. The first rows were run on B and on the own idle level only.
+Each attempt was run on two cases with the pad idling at VDD (hbm_pad_powered, +2 kV, extracted core, schematic pad): A at ss_cold_high behind 1 ohm with the 10 ns edge, and B at ss_cold_high_bcs with the header open and the 2 ns edge. The crossings are those of make crossings. Rows without an A figure were run on B only.
 
 | Attempt | A (V) | B (V) |
 |---|---|---|
