@@ -19,13 +19,19 @@ RUNS    = ROOT / "build/crossings"
 CORNERS = ["ss_cold_bcs", "ff_hot_low_wcs", "ss_hot_wcs", "ff_cold_bcs",
            "tt_high", "ss_cold_high", "ss_cold_high_bcs", "ss_hot_high"]
 
-BENCHES = {
-    "hbm_vdd": ["--at", "zap=2000", "--at", "rise=2"],
-    "hbm_pad": ["--at", "zap=2000,-2000", "--at", "rise=2"],
-    "ramp":    ["--samples", "0"],
-    "leakage": [],
-    "hbm_pad_powered": ["--at", "zap=2000,-2000", "--at", "rise=2", "--at", "header=0,10,1"],
-}
+# Each case is a bench with its sweep and a run label. The powered pad zap
+# starts from the idle levels of the powered rows: VDD for both signs, and
+# VSS for the positive zap behind the open header.
+CASES = [
+    ("hbm_vdd",         "hbm_vdd",         ["--at", "zap=2000", "--at", "rise=2"]),
+    ("hbm_pad",         "hbm_pad",         ["--at", "zap=2000,-2000", "--at", "rise=2"]),
+    ("ramp",            "ramp",            ["--samples", "0"]),
+    ("leakage",         "leakage",         []),
+    ("hbm_pad_powered", "hbm_pad_powered", ["--at", "zap=2000,-2000", "--at", "rise=2,10",
+                                            "--at", "header=0,10,1", "--at", "idle=1"]),
+    ("hbm_pad_powered", "hbm_pad_powered_vss", ["--at", "zap=2000", "--at", "rise=2,10",
+                                                "--at", "header=0", "--at", "idle=-1"]),
+]
 
 # ----------------------------------------------------------------------------
 # Main
@@ -38,16 +44,16 @@ def main():
     limits = row_limits()
     netlist = view()
 
-    # Each pair gets its own run folder, since signoff sim empties its folder first.
-    pairs = [(corner, bench) for corner in CORNERS for bench in BENCHES]
+    # Each run gets its own folder, since signoff sim empties its folder first.
+    runs = [(corner, bench, label, arguments) for corner in CORNERS for bench, label, arguments in CASES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-        futures = {pair: pool.submit(simulate, CONFIG, pair[1], pair[0], BENCHES[pair[1]],
-                                     RUNS / f"{pair[0]}_{pair[1]}") for pair in pairs}
-        results = {pair: future.result() for pair, future in futures.items()}
+        futures = [pool.submit(simulate, CONFIG, bench, corner, arguments, RUNS / f"{corner}_{label}")
+                   for corner, bench, label, arguments in runs]
+        results = [future.result() for future in futures]
 
     records = []
-    for corner, bench in pairs:
-        for case, figures in results[(corner, bench)].items():
+    for (corner, bench, label, arguments), cases in zip(runs, results):
+        for case, figures in cases.items():
             for figure, value in figures.items():
                 records.append([corner, bench, case, figure, f"{value:.5g}", netlist,
                                 verdict(limits, corner, bench, case, figure, value)])

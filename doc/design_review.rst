@@ -523,12 +523,13 @@ change and ran its own simulations.
        rail, so CORE's peak rises with the supply. The locked corners at
        1.32 V are both fast.
      - medium
-     - Not mended. The reviewer's trials (scratch decks) reached 1.743 V
-       with a 6 um by 6 um cap_cmim from CORE to SG, an 8 um detector and a
-       4.2 kOhm rppd, but raised the detector oxide in the powered -2 kV zap
-       to 2.66 V and were not run for leakage, noise or the unpowered rows.
-     - ``make crossings`` with the powered pad zap at the four crossings
-       (doc/crossings.csv), and the listed miss in signoff/pending.
+     - Mended with W1 of section 5. The reviewer's trials (scratch decks)
+       reached 1.743 V with a 6 um by 6 um cap_cmim from CORE to SG, an 8 um
+       detector and a 4.2 kOhm rppd, but raised the detector oxide in the
+       powered -2 kV zap to 2.66 V and were not run for leakage, noise or the
+       unpowered rows.
+     - Rows powered_secondary_vds_high and powered_secondary_vds_high_vss,
+       and ``make crossings`` (doc/crossings.csv).
    * - V2
      - hbm_pad, +2 kV, 2 ns, ss_hot and ss_cold. The pad-side steering PMOS
        has its gate on the node that follows the pad, so its source-gate
@@ -537,10 +538,8 @@ change and ran its own simulations.
        ss_hot). The specification asks the steering devices to carry the
        current through junctions and channels together.
      - low
-     - Not mended. A slower follower node would let the pad-side PMOS
-       conduct through the peak, and every steering row would have to be run
-       again.
-     - The listed miss in signoff/pending.
+     - Mended with W2 of section 5.
+     - The channel currents printed by hbm_pad and hbm_pad_powered.
    * - V3
      - hbm_pad, +2 kV, 2 ns, ss_hot. GATE reaches 1.95 V but SG only 1.35 V
        with CORE at 1.33 V, because SG is the detector's p+ drain in its well
@@ -557,3 +556,119 @@ change and ran its own simulations.
      - The notes are corrected. The pad row is taken at mid-supply, where
        the detector adds about 0.02 nA.
      - Row pad_leakage, and the leakage bench with pad_level at VDD.
+
+5 Pad repair
+============
+
+W1 to W9 came from a review of the powered turn-on before the pad cells are
+drawn. The landed design was run again on a clean clone, and the amended plan
+was read with ten short trial runs. W1 to W3, W7 to W9 and the slice part of
+W4 are mended in the cells, benches and model. W4's extracted junction, W5 and
+W6 belong to the drawn pad cells, which stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Powered +2 kV pad zap at 1.32 V with slow or typical process, 2 ns
+       edge. CORE reaches 2.03 to 2.12 V against the 2.0 V of
+       powered_secondary_vds (make crossings, eleven runs), and no locked
+       corner combines slow process with the top of the supply, so CI read
+       1.966 V at most. Started from a pad at VDD, the 10 ns edge read 2.003
+       V behind 1 ohm at ss_cold_high.
+     - high
+     - The detector's gate is a slowed copy of TRIG (400 kOhm rhigh and
+       8 um by 8 um cap_cmim, about 40 ns), a 4 um by 4 um cap_cmim from PAD
+       lifts SG on the zap's edge, and SG's rhigh from GATE is 300 kOhm
+       (design note "Secondary at the top of the supply and from every idle
+       level", with its attempts).
+     - Own rows powered_secondary_vds_high and powered_secondary_vds_high_vss
+       at tt, ss_cold and ss_hot at vdd = 1.32 V, and ``make crossings``
+       (ss_cold_high_bcs among them).
+   * - W2
+     - hbm_pad, +2 kV, ss_hot, 2 ns. The pad-side PMOS gate follows the pad,
+       so the positive zap is carried by the PMOS junctions alone. A slow-up
+       follower trial kept the channel on but put 3.14 V on MPP's oxide.
+     - high
+     - MPP's gate is held in a window, no lower than PAD less two PMOS
+       thresholds (two diode-connected PMOS from PAD) and pulled down by a
+       PMOS on VDD once the pad passes VDD, with a fast NMOS path back to
+       PAD and a three-high NMOS floor (design note "Steering gate window").
+     - steer_oxide and powered_steer_oxide, and the channel and junction
+       currents of both polarities printed by hbm_pad and hbm_pad_powered.
+   * - W3
+     - Powered -2 kV zap, ff_cold, 1 ohm, 2 ns, pad idling at VDD through
+       1 MOhm, with a trial capacitor from CORE to SG. SG is dragged to
+       -1.82 V and the detector's gate-to-drain reaches 3.12 V. Every powered
+       bench started the pad at its own idle level (0.57 V), and no row read
+       the detector's or the secondary's oxide.
+     - high
+     - hbm_pad_powered takes the pad's idle level as a parameter (VDD or
+       VSS through 1 MOhm, or its own level). A 2 um n+ diffusion holds SG at
+       -0.90 V when the pad falls from VDD. The detector's and the
+       secondary's oxides are printed.
+     - The powered rows from VDD, the _vss rows from VSS, and own rows
+       powered_secondary_oxide and powered_secondary_oxide_vss.
+   * - W4
+     - hbm_pad_powered, -2 kV, ff_cold, 1 ohm, 2 ns, with each unit's drain
+       netlisted as drawn and no slices. The pad reaches -1.97 V and
+       powered_steer_oxide 3.29 V. The slice test zapped only +2 kV
+       unpowered, and the NMOS slices carried 3.5 mA each.
+     - high
+     - The slice test zaps both signs, unpowered and powered behind 1 ohm.
+       At 16 slices per unit doubling moves pad_peak by at most 4.4 mV
+       (design note "Steering figures set by the instance count"). The
+       re-slicing of the extracted pad belongs to the drawn cells.
+     - tests/test_slices.py, and the pad_cells row of signoff/pending.
+   * - W5
+     - The pad cells alone with both rails grounded, +2 kV, ss_hot, 2 ns.
+       CORE reads 0.82 V, so no fault of the pad cells could fail such a
+       row.
+     - high
+     - The locked row pad_gate_peak zaps with the rail clamp and its 100 pF
+       in the bench.
+     - The pad_cells row of signoff/pending, until the cells are drawn.
+   * - W6
+     - Steering units as separate instances, hbm_pad at ss_hot. 52 s
+       against 17.5 s a run, about 18 minutes more CI.
+     - medium
+     - The drawn units strap their middle diffusions, which the drawn-unit
+       table of design note "Steering series resistance" requires.
+     - The pad_cells row of signoff/pending, until the cells are drawn.
+   * - W7
+     - Pad currents of 22 nA at ff and 85 C give shot noise of about
+       84 nV/sqrt(Hz) across 1 MOhm, about 1.0 uV rms from 0.5 to 150 Hz,
+       which the model did not report.
+     - medium
+     - The model gives the shot noise of the device currents into and out
+       of the pad at 27 C and 85 C at every corner, beside the isolation
+       noise.
+     - The model bench's shot_noise_27c_nv and shot_noise_85c_nv, and
+       tests/test_model.py.
+   * - W8
+     - powered_rail_peak 2.80 V at ff_hot (open, 2 ns) against 2.4 V, with
+       eight driver attempts and the ideal-gate bound recorded.
+     - medium
+     - The row carries out_of_reach with the bound and its three best
+       attempts, and stays printed as unmet with its best figure.
+     - The row and its pending entry.
+   * - W9
+     - hbm_pad, +/-2 kV, ss_hot and ss_cold, 2 ns, with each unit's
+       resistance taken from the kit's high-current ESD diodes (about
+       480 ohm um for diodevdd and 330 ohm um for diodevss). The pad reaches
+       +5.36 and -5.41 V, and every steering row misses.
+     - high
+     - The junction term is 486 and 339 ohm um, from the kit diodes' slope
+       above 0.5 A (``make kit-diode``, doc/kit_diode_iv.csv). The drain
+       stripes keep the kit diode's 1.26 um width and 1.0 um to the tap and
+       grow to 27.0 um of perimeter per PMOS unit (6 times) and 59.3 um per
+       NMOS unit (10 times), 20.5 and 7.25 ohm per unit with contacts, vias
+       and metal (design note "Steering series resistance").
+     - Every steering row, unpowered and powered, pad_leakage, and the pad
+       capacitance of ``make pad-cap``.
