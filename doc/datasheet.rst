@@ -18,12 +18,18 @@ An RC-triggered BigFET clamps the rail. A rhigh resistor and a cap_cmim
 capacitor detect a fast rise of VDD, a three-stage inverter chain with a
 timed hold drives GATE, and a two-high stack of 2600 um sg13_lv_nmos devices
 carries the discharge through its channels. At the pad, two-high PMOS units
-to VDD and three-high NMOS units to VSS steer the current into the rails, so
-that no device sees the whole pad voltage from either state of the domain.
-Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the
-protected gate (CORE). The secondary is turned on by GATE, and also by a
-detector PMOS once CORE rises above the trigger node TRIG, which holds the
-rail's level from before a zap. It conducts during a zap and is off in
+to VDD and three-high NMOS units to VSS steer the current into the rails
+through their drain junctions and channels together, so that no device sees
+the whole pad voltage from either state of the domain. Their drains are
+stripes of the kit ESD diode's width, long enough that the junction's own
+resistance, taken from the kit's high-current diodes, leaves every steering
+device within its oxide and breakdown limits. The pad-side PMOS gate is held
+in a window below the pad through a positive zap, so that its channel
+conducts beside its junction. Behind the pad, a 2.1 kOhm rppd resistor feeds
+a secondary NMOS at the protected gate (CORE). The secondary is turned on by
+GATE, by a small capacitor from the pad on the zap's edge, and by a detector
+PMOS once CORE rises above a slowed copy of the trigger node TRIG, which holds
+the rail's level from before a zap. It conducts during a zap and is off in
 operation.
 
 ::
@@ -59,15 +65,19 @@ datasheet was simulated.
      - two-high stack of 2600 um by 0.13 um sg13_lv_nmos, 2 um fingers
      - extracted, identical fingers merged
    * - pad_steer
-     - 60 two-high PMOS units to VDD (pad-side gate on a follower of the
-       pad), 24 three-high NMOS units to VSS (middle gate on a slowed copy
-       of VDD), junction slices, 9.3 ohm (PMOS) and 4.92 ohm (NMOS)
-       estimated series resistance per unit
+     - 60 two-high PMOS units to VDD (pad-side gate held in a window below
+       the pad), 24 three-high NMOS units to VSS (middle gate on a slowed copy
+       of VDD), drain stripes 1.26 um wide of 27.0 um (PMOS) and 59.3 um
+       (NMOS) perimeter, 16 junction slices per unit, 20.5 ohm (PMOS) and
+       7.25 ohm (NMOS) of estimated junction, contact and metal resistance
+       per unit
      - schematic
    * - pad_secondary
      - rppd 2 um by 16 um from PAD to CORE, sg13_lv_nmos 2.4 um by 0.13 um
-       from CORE to VSS, its gate driven from GATE through a 50 kOhm rhigh
-       and from CORE by a 4 um by 0.2 um sg13_lv_pmos with its gate on TRIG
+       from CORE to VSS, its gate driven from GATE through a 300 kOhm rhigh,
+       from PAD by a 4 um by 4 um cap_cmim and from CORE by a 4 um by 0.2 um
+       sg13_lv_pmos with its gate on a 40 ns copy of TRIG, and held a diode
+       below VSS by an n+ diffusion
      - schematic
 
 The bus resistance of the drawn BigFET, which a capacitance-only extraction
