@@ -2,8 +2,7 @@
 * steer_stress.spice   stress figures of the pad steering devices
 * ============================================================================
 
-* Included inside .control by the pad benches, after their tran line and
-* their pad_magnitude and pad_peak. The benches save pad, vdd, the steering
+* Included inside .control by the pad benches, after their tran line. The benches save pad, vdd, the steering
 * nets and the currents of the four series resistors read below.
 
 * Stress is read between the nets of the steering units, so it includes the
@@ -90,8 +89,14 @@ let i_pmos_junction = 1e3 * @r.x_dut.x_steer.rps[i]
 let i_nmos_channel  = -1e3 * @r.x_dut.x_steer.rnc[i]
 let i_nmos_junction = -1e3 * @r.x_dut.x_steer.rns[i]
 let mpp_source_gate = v(pad) - p_gate
-let peak_level      = 0.999 * pad_peak
-meas tran peak_time when pad_magnitude=$&peak_level rise=1
+
+* The peak is the pad's largest swing from its level before the zap, since a
+* powered pad idling at VDD can start above the magnitude of its negative
+* peak.
+let pad_swing       = abs(v(pad) - v(pad)[0])
+meas tran swing_peak max pad_swing
+let peak_level      = 0.999 * swing_peak
+meas tran peak_time when pad_swing=$&peak_level rise=1
 meas tran steer_pmos_channel_ma  find i_pmos_channel  at=$&peak_time
 meas tran steer_pmos_junction_ma find i_pmos_junction at=$&peak_time
 meas tran steer_nmos_channel_ma  find i_nmos_channel  at=$&peak_time

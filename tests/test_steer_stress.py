@@ -30,7 +30,7 @@ rnc nmos_source VSS 25
 .subckt stub_dut PAD CORE VDD VSS
 x_steer PAD VDD VSS stub_steer
 .ends
-vpad pad 0 pwl(0 0 5n {pad} 10n 0)
+vpad pad 0 pwl(0 {pad_start} 5n {pad} 10n {pad_start})
 vvdd vdd 0 pwl(0 0 5n {vdd} 10n 0)
 x_dut pad core vdd 0 stub_dut
 rcore core 0 1k
@@ -45,9 +45,9 @@ meas tran pad_peak max pad_magnitude
 """
 
 
-def deck(pad, vdd, nets, drops=(0, 0, 0, 0)):
+def deck(pad, vdd, nets, drops=(0, 0, 0, 0), pad_start=0):
     sources = "\n".join(f"v_{net} {net} VSS pwl(0 0 5n {value} 10n 0)" for net, value in nets.items())
-    return DECK.format(sources=sources, pad=pad, vdd=vdd, root=ROOT, drops=drops)
+    return DECK.format(sources=sources, pad=pad, vdd=vdd, root=ROOT, drops=drops, pad_start=pad_start)
 
 
 # pad, vdd and the nets in NETS order at the peak, then oxide, NMOS and PMOS
@@ -73,19 +73,22 @@ def test_stress_picks_the_worst_pair(case):
 
 
 # drops on rps, rpc, rns and rnc, then PMOS channel and junction and NMOS
-# channel and junction currents (mA), each of another size. The stub's drops
+# channel and junction currents (mA), each of another size, then the pad's
+# peak and its level before the zap. The stub's drops
 # peak with the pad, and the figures are read where the pad first reaches
 # 0.999 of its peak, so they read 0.1 % low.
 CURRENT_CASES = {
-    "positive zap": ((1.0, 0.2, 0.0, 0.0), (10.0, 100.0, 0.0, 0.0)),
-    "negative zap": ((0.0, 0.0, -0.5, -0.25), (0.0, 0.0, 10.0, 100.0)),
+    "positive zap": ((1.0, 0.2, 0.0, 0.0), (10.0, 100.0, 0.0, 0.0), 2.0, 0.0),
+    "negative zap": ((0.0, 0.0, -0.5, -0.25), (0.0, 0.0, 10.0, 100.0), 2.0, 0.0),
+    "negative zap from a pad idling above its peak": ((0.0, 0.0, -0.5, -0.25), (0.0, 0.0, 10.0, 100.0), -1.0, 1.3),
+    "positive zap from a pad idling at VDD": ((1.0, 0.2, 0.0, 0.0), (10.0, 100.0, 0.0, 0.0), 3.0, 1.3),
 }
 
 
 @pytest.mark.parametrize("case", CURRENT_CASES)
 def test_currents_from_the_resistor_drops(case):
-    drops, expected = CURRENT_CASES[case]
-    text = kit.run(deck(2.0, 1.2, dict(zip(NETS, (0.1, 1.9, 1.5, 0.6, 1.2, 1.3, 0.6))), drops))
+    drops, expected, pad, pad_start = CURRENT_CASES[case]
+    text = kit.run(deck(pad, 1.2, dict(zip(NETS, (0.1, 1.9, 1.5, 0.6, 1.2, 1.3, 0.6))), drops, pad_start))
     figures = kit.figures(text)
     names = ("steer_pmos_channel_ma", "steer_pmos_junction_ma", "steer_nmos_channel_ma", "steer_nmos_junction_ma")
     assert tuple(figures[name] for name in names) == pytest.approx(expected, rel=2e-3, abs=1e-6)
