@@ -290,6 +290,21 @@ and edges.
 .. list-table::
    :header-rows: 1
 
+The detector holds CORE to 1.372 V (ss_hot, +2 kV, 2 ns), because it turns
+the secondary on as soon as CORE passes TRIG, which is still near 0 V in an
+unpowered zap. The pad is about 0.16 V higher than with the previous steering
+units, since each unit now carries the junction resistance of the kit's
+high-current diodes (design note "Steering series resistance"). The steering
+NMOS comes closest to its limit, 1.857 V against 2.0 V at ss_cold.
+
+Both steering channels conduct beside their junctions, as the table below
+shows at the instant the pad first reaches 0.999 of its peak (hbm_pad of the
+CI run, both edges, read from the currents of the units' channel and junction
+resistors). The pad-side PMOS gate is held 0.64 to 0.83 V below the pad, so
+its channel is on through the positive zap. The channels carry at most about
+0.1 % of the discharge, because their width (18 um of PMOS and 3.6 um of
+NMOS) is set by pad_leakage, and the junctions carry the rest.
+
    * - Corner
      - CORE, +2 kV (V)
      - CORE, -2 kV (V)
@@ -298,46 +313,40 @@ and edges.
      - Steering NMOS (V)
      - Steering PMOS (V)
    * - tt
-     - 1.155
-     - 0.794
-     - 3.118
-     - 1.409
-     - 1.554
-     - 1.008
+     - 1.186
+     - 0.878
+     - 3.291
+     - 1.410
+     - 1.727
+     - 1.086
    * - ss_cold
-     - 1.206
-     - 0.873
-     - 3.210
-     - 1.326
-     - 1.685
-     - 0.957
+     - 1.241
+     - 0.942
+     - 3.397
+     - 1.451
+     - 1.857
+     - 1.101
    * - ss_hot
-     - 1.330
-     - 0.767
-     - 3.264
-     - 1.579
-     - 1.579
-     - 0.956
+     - 1.372
+     - 0.817
+     - 3.424
+     - 1.588
+     - 1.722
+     - 0.983
    * - ff_hot
-     - 1.116
-     - 0.705
-     - 3.045
+     - 1.152
+     - 0.786
+     - 3.205
      - 1.536
-     - 1.536
-     - 0.935
+     - 1.543
+     - 1.046
    * - ff_cold
-     - 1.040
-     - 0.784
-     - 3.028
-     - 1.326
-     - 1.519
-     - 1.020
-
-The detector brings CORE down from 1.810 V (ss_cold, previous design) to
-1.330 V, because it turns the secondary on as soon as CORE passes TRIG, which
-is still near 0 V in an unpowered zap. The positive zap is carried by the
-steering PMOS drain junctions, since the pad-side PMOS gate follows the pad
-(review V2).
+     - 1.069
+     - 0.889
+     - 3.215
+     - 1.451
+     - 1.705
+     - 1.156
 
 The shortest bench of each block was also run at eight crossings that the
 locked corners leave out (``make crossings``, doc/crossings.csv, extracted
@@ -439,83 +448,116 @@ charged rail", eight recorded attempts).
      - 1.809
      - 2.142
 
-A 2 kV zap from PAD to VSS of the powered domain gives the figures below,
-each the worst of the three headers and both edges (own rows
-powered_gate_peak, at most 2.8 V, powered_secondary_vds, at most 2.0 V, and
-the powered steering rows). The worst positive zap is the open header with
-the 2 ns edge at every corner. The powered hold is the shortest over the
-positive zaps, from the step until the secondary's gate falls below half the
-supply. CORE is judged over the whole 2 us window, so the tail after the hold
-is included. The supply charge is the header current from the step, less the
-idle current, over the 2 us window, behind 1 ohm.
+A 2 kV zap from PAD to VSS of the powered domain starts with the pad idling
+at VDD or at VSS through the 1 MOhm of an electrode (parameter idle of
+hbm_pad_powered), since an input resting at either rail is a normal state.
+Both signs are run from VDD at every header and edge, and the positive zap
+also from VSS with the header open, where VSS binds. The pad's own idle level
+(about 0.57 V) lay between the two in every case run from all three. The
+figures below are each the worst of those runs at the corner's supply (own
+rows powered_gate_peak, at most 2.8 V, powered_secondary_vds, at most 2.0 V,
+powered_secondary_oxide, at most 2.8 V, and the powered steering rows, with
+their _vss twins). The detector and secondary oxide is the largest gate
+voltage of the detector PMOS and the secondary NMOS. The powered hold is the
+shortest over the positive zaps, from the step until the secondary's gate
+first falls below half the supply. The supply charge is the header current
+from the step, less the idle current, over the 2 us window, behind 1 ohm.
 
 .. list-table::
    :header-rows: 1
 
+With the pad idling at VDD, CORE rests at 1.265 V (ff_hot) before the zap,
+which is the CORE figure of the negative zap at the fast corners. The
+steering oxide and the steering PMOS come closest to their limits in the
+negative zap from VDD behind 1 ohm at ff_cold (2.712 V against 2.8 V and
+2.116 V against 2.2 V), where VDD stays up while the pad falls to about
+-1.4 V. The powered hold reads 2 ns at ff_hot and ff_cold, in the positive
+zaps with the 10 ns edge behind an open or 10 ohm header. There the capacitor
+from PAD lifts the secondary's gate on the zap's edge, the gate dips below
+half the supply for a few nanoseconds when the clamp fires and the pad drops,
+and the detector then lifts it again until 465 to 1379 ns after the step (the
+same runs' records). The figure counts that first dip and does not show the
+hold. CORE is judged over the whole 2 us window, so the protection after the
+dip is in the rows.
+
+The detector is referred to the rail's level before the zap, so CORE peaks
+highest at the top of the supply with slow or typical process, which no
+locked corner combines. Own rows powered_secondary_vds_high and
+powered_secondary_vds_high_vss hold that case at 1.32 V at tt, ss_cold and
+ss_hot, every header and edge from VDD and with the header open from VSS.
+
    * - Corner
-     - CORE, +2 kV (V)
+     - CORE, +2 kV from VDD (V)
+     - CORE, +2 kV from VSS (V)
      - CORE, -2 kV (V)
      - Steering oxide (V)
      - Steering NMOS (V)
      - Steering PMOS (V)
+     - Detector and secondary oxide (V)
      - Powered hold (ns)
      - Supply charge (nC)
    * - tt
-     - 1.913
-     - 0.847
-     - 2.496
-     - 1.622
-     - 1.674
-     - 1460
-     - 102
+     - 1.731
+     - 1.693
+     - 1.195
+     - 2.549
+     - 1.698
+     - 1.981
+     - 2.038
+     - 1503
+     - 103
    * - ss_cold
-     - 1.858
-     - 0.917
-     - 2.407
-     - 1.758
-     - 1.524
-     - 1853
-     - 41
+     - 1.688
+     - 1.712
+     - 1.080
+     - 2.472
+     - 1.867
+     - 1.881
+     - 1.991
+     - 1902
+     - 42
    * - ss_hot
-     - 1.847
-     - 0.870
-     - 2.324
-     - 1.607
-     - 1.559
-     - 1568
-     - 55
+     - 1.695
+     - 1.630
+     - 1.079
+     - 2.362
+     - 1.660
+     - 1.851
+     - 1.877
+     - 1723
+     - 56
    * - ff_hot
-     - 1.947
-     - 0.734
-     - 2.564
-     - 1.574
-     - 1.780
-     - 739
-     - 208
+     - 1.765
+     - 1.551
+     - 1.265
+     - 2.602
+     - 1.575
+     - 2.075
+     - 2.073
+     - 2
+     - 211
    * - ff_cold
-     - 1.966
-     - 0.876
-     - 2.647
-     - 1.595
-     - 1.837
-     - 484
+     - 1.820
+     - 1.853
+     - 1.301
+     - 2.712
+     - 1.696
+     - 2.115
+     - 2.149
+     - 2
      - 210
 
-The steering oxide peaks in the negative zap behind 10 ohm, where VDD stays
-up while the pad goes to about -1.3 V. The shortest holds come with the open
-header at the 10 ns edge, where the rail discharges into the clamp and TRIG
-follows it down. CORE stays under 2.0 V after the hold because the detector
-keeps the secondary on while the pad sits above TRIG.
+The steering channels conduct in the powered zaps too (currents at the pad's
+peak, both edges, every header, the pad from VDD and from VSS). In a powered
+positive zap the pad peaks while the charged rail overshoots and before the
+zap's current has peaked, so the junction current read there is lower.
 
-The powered pad zap was also run at the crossings, every header, both signs,
-2 ns edge (``make crossings``). At 1.32 V with slow or typical process, CORE
-passes the 2.0 V of powered_secondary_vds in eleven runs, up to 2.124 V (ss,
--20 C, res and cap bcs, header open), because the detector is referred to the
-rail's level before the zap, which is highest there, while the slow devices
-turn the secondary on later. The locked corners at 1.32 V are both fast. The
-case stands in signoff/pending (review V1). At ff_cold_bcs CORE reaches
-1.998 V. The steering rows hold at every crossing (oxide at most 2.647 V,
-NMOS 1.776 V, PMOS 1.840 V).
+.. list-table::
+   :header-rows: 1
+
+The powered pad zap was also run at the eight crossings, with the same idle
+levels, headers and edges as the rows (``make crossings``, doc/crossings.csv,
+section 4.2).
 
 4.5 Release
 -----------
@@ -1181,20 +1223,25 @@ The items below stand in signoff/pending, which CI prints.
      - 2.804 V at ff_hot, header open, 2 ns, against 2.4 V; 2.48 V with the
        best driver attempt (schematic)
      - The driver takes 0.57 to 0.73 ns to bring GATE to the starting rail,
-       where the BigFET allows 0.3 ns. Eight attempts are recorded.
-   * - Secondary at the top of the supply
-     - 2.124 V at the ss_cold_high_bcs crossing, header open, 2 ns, against
-       2.0 V
-     - The detector is referred to the pre-zap rail (review V1).
-   * - Steering PMOS channel
-     - no row misses
-     - The positive zap is carried by the PMOS junctions alone (review V2).
+       where the BigFET allows 0.3 ns. The row is marked out of reach with the
+       bound and the records of its three best attempts (doc/attempts/).
    * - Stretch row rail_peak_4kv
      - 3.280 V at ss_hot (model), against 3.0 V
      - Not attempted, a BigFET about 1.2 times wider would be needed.
+   * - pad_cells
+     - none
+     - pad_steer and pad_secondary are not drawn, so every pad figure is
+       schematic and the locked row pad_gate_peak of the drawn pad cells has
+       no configuration yet.
+   * - domain_3v3
+     - none
+     - The sg13_hv clamp of a 3.3 V domain and the anti-parallel diodes
+       between ground domains are not built.
 
 The figures of this datasheet also rest on three estimates that no simulation
-checks: the series resistance of each steering unit (design note "Steering
-series resistance"), the 0.1 ohm bus resistors (design note "Bus resistance
+checks: the series resistance of each steering unit, whose junction term is
+scaled from the kit's high-current ESD diodes and holds only for drain
+stripes of their width and tap spacing (design note "Steering series
+resistance"), the 0.1 ohm bus resistors (design note "Bus resistance
 of the drawn BigFET"), and the current density of the BigFET stripes and vias
 for 150 ns, for which the kit's documents give no limit (review C9).
