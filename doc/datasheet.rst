@@ -654,35 +654,60 @@ also given as its BigFET, driver and trigger parts.
      - Net pad current (nA)
    * - tt
      - 0.350
-     - 0.243 / 0.079 / 0.029
-     - 4.03
-     - 0.51
+     - 0.242 / 0.079 / 0.029
+     - 4.47
+     - 0.47
    * - ss_cold
      - 0.050
      - 0.025 / 0.016 / 0.008
-     - 1.27
-     - -0.85
+     - 1.36
+     - -0.89
    * - ss_hot
      - 0.049
      - 0.025 / 0.016 / 0.008
-     - 1.27
-     - -0.85
+     - 1.36
+     - -0.89
    * - ff_hot
      - 1.674
      - 1.152 / 0.423 / 0.099
-     - 22.24
-     - 11.21
+     - 24.15
+     - 11.29
    * - ff_cold
      - 1.753
      - 1.152 / 0.504 / 0.097
-     - 22.24
-     - 11.21
+     - 24.15
+     - 11.29
 
 Against the shares of the leakage budget, the BigFET takes 1.15 of its
 1.2 uA, the driver 0.50 of 0.5 uA, and the trigger 0.10 uA, twice its 0.05 uA
 share. The total leakage at 1.2 V and 27 C is 0.037 uA (row total_leakage, at
-most 0.5 uA). With the pad at VDD (pad_level 1.32 V) the detector conducts
-most, and it adds about 5.7 nA at ff_hot (review V4).
+most 0.5 uA). The pad figure rose from 22.24 to 24.15 nA at the fast corners,
+because the steering drains grew 6 and 10 times in perimeter (design note
+"Steering series resistance"). The steering cell takes 20.78 nA of it and the
+secondary 3.36 nA.
+
+The pad leakage also depends on where the input rests. At ff_hot, 1.32 V and
+85 C it reads as follows (``signoff sim signoff/ain_esd.toml leakage --corner
+ff_hot --at vdd=1.32 --at temp=85 --at pad_level=1.32,0.66,0``, schematic pad
+cells). The net pad current with the pad at VDD is mostly the gate current of
+the front-end load on CORE, which is no part of the IP but enters the
+electrode error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad level
+     - Pad, sum of device currents (nA)
+     - Net pad current (nA)
+   * - VDD, 1.32 V
+     - 26.75
+     - 71.34
+   * - mid-supply, 0.66 V
+     - 24.15
+     - 11.29
+   * - VSS, 0 V
+     - 22.98
+     - -22.87
 
 7 Peak rail voltage from 0.5 to 4 kV
 ====================================
@@ -835,16 +860,27 @@ the clamp reads 2.24 to 2.74 V, and the pad 3.62 to 4.04 V. CORE stays below
 1.39 V at every pad point (ss_cold). The points come from ``make tlp`` on the
 design of the CI run.
 
-9 Electrode error and isolation noise
-=====================================
+9 Electrode error and noise
+==========================
 
 The electrode error is the net pad current of a pad-cell run at 1.32 V and
 85 C, with the pad at 0.66 V and GATE low, times the 1 MOhm electrode. The
 isolation noise is the output noise at CORE from 0.5 to 150 Hz in a .noise
 run of the pad cell at the corner's supply and temperature, with the pad
-held by a source. It is compared with 4kTR of the resistance seen at CORE.
-The bench first checks that ngspice gives rppd alone its thermal noise
-within 5 %. The figures come from the model bench of the CI run.
+held by a source. The bench first checks that ngspice gives rppd alone its
+thermal noise within 5 %, and the .noise figure agrees with 4kTR of the
+resistance seen at CORE within 0.3 % at every corner.
+
+The pad's device currents also make shot noise across the electrode. Every
+device current into or out of the pad counts by its magnitude, since
+opposing currents cancel in the offset but add their noise, and the noise is
+R_e sqrt(2q sum|I| (f2 - f1)) over 0.5 to 150 Hz with R_e = 1 MOhm. The
+currents come from operating points of the pad cells at 1.32 V and at 27 C and
+85 C, at the corner's process and passives, with every device terminal on a
+pad node sensed apart. The figure leaves out the electrode's own 4kTR and any
+flicker of the leakage, and takes the pad capacitance (near 1 GOhm at
+150 Hz) and the pad's slope resistance (about 65 MOhm at ff_hot and 85 C) as
+open. The figures come from the model bench of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -852,39 +888,58 @@ within 5 %. The figures come from the model bench of the CI run.
    * - Corner
      - Electrode error (mV)
      - Isolation noise (nV rms)
-     - 4kTR (nV rms)
+     - Pad currents at 27 C (nA)
+     - Shot noise at 27 C (nV rms)
+     - Pad currents at 85 C (nA)
+     - Shot noise at 85 C (nV rms)
      - Resistance at CORE (ohm)
    * - tt
-     - 0.51
+     - 0.47
      - 72.2
-     - 72.2
+     - 0.13
+     - 78
+     - 4.25
+     - 451
      - 2103
    * - ss_cold
-     - 0.85
+     - 0.89
      - 69.3
-     - 69.3
+     - 0.03
+     - 39
+     - 1.30
+     - 250
      - 2295
    * - ss_hot
-     - 0.85
-     - 75.3
-     - 75.3
+     - 0.89
+     - 75.2
+     - 0.03
+     - 39
+     - 1.30
+     - 250
      - 1915
    * - ff_hot
-     - 11.2
+     - 11.29
      - 75.4
-     - 75.3
+     - 1.57
+     - 274
+     - 23.29
+     - 1056
      - 1915
    * - ff_cold
-     - 11.2
+     - 11.29
      - 69.3
-     - 69.3
+     - 1.57
+     - 274
+     - 23.29
+     - 1056
      - 2295
 
-At ff_hot the .noise figure is 0.2 % above 4kTR, so the other devices on
-CORE add little. The isolation noise is 5.9 nV per root hertz at tt, well
+At ff and 85 C the shot noise reaches 1.06 uV rms, 14 times the isolation
+noise and about the floor of a biopotential front end, and it falls to
+0.27 uV rms at 27 C. The isolation noise is 5.9 nV per root hertz at tt, well
 below the thermal noise of a 1 MOhm electrode (129 nV per root hertz). The
-electrode error rose from 3.08 to 11.2 mV at the fast corners with the
-stacked steering cell, whose NMOS stack now leaks more than its PMOS.
+electrode error stays at 11.3 mV at the fast corners, since the steering
+cell's extra junction leaks into both rails.
 
 10 Area and pad capacitance
 ===========================
@@ -1166,17 +1221,19 @@ takes about 3 s for one zap.
 
 ``make check`` runs the tests under tests/ and then ``signoff run`` on
 signoff/ain_esd.toml and signoff/clamp_core.toml. The CI run that this
-datasheet quotes (``.ci/run`` on a clean clone with an empty HOME, 210 tests
-passed) ended with these lines:
+datasheet quotes (``.ci/run`` on a clean clone of the repaired pad with an
+empty HOME and CI set, 251 tests passed, 20 min wall and 112 CPU-minutes)
+ended with these lines:
 
 ::
 
-    OPEN  spec         24 of 25 items passed, 1310 s
-    PASS  faults       3 of 3 items passed, 710 s
+    OPEN  spec         32 of 33 items passed, 732 s
+    PASS  faults       3 of 3 items passed, 357 s
     SIGNOFF OPEN ain_esd (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS clamp_core: 6 passed; not applicable: lef, rebuilt, goals
 
-The open item is the pending row powered_rail_peak (section 4.4). Four
+The open item is the pending row powered_rail_peak (section 4.4), which
+signoff reports as unmet and recorded as out of reach. Four
 planted faults are patches that signoff applies to a copy of the project.
 Each must make its check fail.
 
@@ -1190,18 +1247,18 @@ Each must make its check fail.
    * - secondary_gate_on_vss
      - secondary gate wired to VSS in place of its gate node
      - gate_peak
-     - CORE 3.203 V at ss_hot, 2 ns (fault run of the CI)
+     - CORE 3.412 V at ss_hot, 2 ns (fault run of the CI)
    * - bigfet_half_width
      - BigFET drawn with 325 periods and entered at half width, so LVS matches
      - rail_peak
-     - rail 3.039 V at ss_hot, 2 ns (fault run of the CI). The model's rail
+     - rail 3.038 V at ss_hot, 2 ns (fault run of the CI). The model's rail
        at 2 kV moves from 2.093 to 3.038 V, at 4 kV from 3.280 to 5.134 V,
        and K from 1.191 to 0.639 A/V^alpha (model bench on a patched copy,
        ss_hot, before the pad cells were revised)
    * - hold_cap_on_vdd
      - driver's hold capacitor tied to VDD, drawn and entered alike
      - ramp_current
-     - BigFET 162.9 mA on the 5 us ramp at ff_hot, sample 3 (fault run of
+     - BigFET 164.9 mA on the 5 us ramp at ff_hot, sample 3 (fault run of
        the CI)
    * - bigfet_open_strap
      - MID strap of each BigFET row stops one column short

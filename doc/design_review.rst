@@ -564,7 +564,9 @@ W1 to W9 came from a review of the powered turn-on before the pad cells are
 drawn. The landed design was run again on a clean clone, and the amended plan
 was read with ten short trial runs. W1 to W3, W7 to W9 and the slice part of
 W4 are mended in the cells, benches and model. W4's extracted junction, W5 and
-W6 belong to the drawn pad cells, which stand in signoff/pending.
+W6 belong to the drawn pad cells, which stand in signoff/pending. X1 to X4
+came from an independent review of the repair, which got the specification,
+the plan and the change, and ran about 40 short simulations of its own.
 
 .. list-table::
    :header-rows: 1
@@ -672,3 +674,53 @@ W6 belong to the drawn pad cells, which stand in signoff/pending.
        and metal (design note "Steering series resistance").
      - Every steering row, unpowered and powered, pad_leakage, and the pad
        capacitance of ``make pad-cap``.
+   * - X1
+     - hbm_pad and hbm_pad_powered, both signs. The steering channels carry
+       0.70 mA (PMOS, tt, +2 kV) to 1.01 mA (NMOS, ff_hot, -2 kV, powered
+       from VDD) against 1.29 A in the junctions, 0.05 to 0.09 % of the
+       discharge, so the channels are a token path beside the junctions.
+     - medium
+     - Not mended. The channel widths (18 um of PMOS, 3.6 um of NMOS) are
+       set by pad_leakage, which the plan accepts. A wider channel whose
+       rail-side gates only a zap lifts would raise the share without adding
+       leakage in operation. The share is stated in the datasheet.
+     - The printed channel currents, and the steer_channel_share row of
+       signoff/pending.
+   * - X2
+     - Powered domain at 1.32 V behind 1 ohm, ff_hot, the pad stepped from 0
+       to 1.2 V in 1 ns through 50 ohm in operation (scratch deck). The
+       4 um by 4 um cap_cmim from PAD to SG lifts SG to 0.73 V (0.18 V
+       without it), the secondary conducts for tens of ns, CORE settles to
+       95 % in 6.5 ns instead of 1.5 ns, and SG goes to -0.42 V on the
+       falling edge.
+     - low
+     - Not mended. Out of the 0.5 to 150 Hz band, but a stimulus artefact or
+       an instrument edge reaches the front end. The capacitor is to be
+       sized to the least that holds CORE in the powered zap from VDD, with
+       a bench of a fast edge in operation.
+     - The pad_edge_settling row of signoff/pending.
+   * - X3
+     - Leakage at ff_hot, 1.32 V, 85 C with the pad at VDD and at VSS. The
+       review's operating points put 71.6 nA into the pad at VDD and
+       -22.9 nA at VSS, 72 and 23 mV across 1 MOhm, against 11 mV at
+       mid-supply, and took 54 nA of it for the secondary by subtraction.
+       The leakage bench at the same corner gives 26.75, 24.15 and 22.98 nA
+       of device current in the IP at VDD, mid-supply and VSS, so about
+       45 nA of the net 71.3 nA at VDD is the front-end gate on CORE.
+     - low
+     - The datasheet gives the pad leakage and the net pad current at both
+       rails. No row holds the pad at a rail, since the specification's row
+       is at mid-supply.
+     - The datasheet's leakage section, from the leakage bench with
+       pad_level at 1.32, 0.66 and 0 V.
+   * - X4
+     - The powered -2 kV zap from VDD, ss_cold at 1.32 V, 1 ohm, 2 ns
+       (scratch deck). steer_oxide reads 2.712 V, the highest of the
+       review, while the powered steering rows run ss only at 1.08 V. The
+       n+ diffusion on SG (MSGD) reaches 1.593 V drain to source in the
+       +2 kV zap from VSS at ss_cold and 1.32 V, and no row holds it.
+     - low
+     - Not mended. Both figures are within their limits (2.8 V and 2.0 V).
+       The steering rows at 1.32 V and MSGD's drain-source voltage belong
+       in the rows of the drawn pad cells.
+     - The steer_stress_high_supply row of signoff/pending.

@@ -28,34 +28,37 @@ doc/datasheet.rst gives every figure with its view and the run that made it. The
 |---|---|---|---|---|
 | rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns | extracted core, schematic pad |
 | core_rail_peak, 2 kV into the clamp alone | at most 2.4 V | 2.084 V | ss_hot, 2 ns | extracted |
-| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 1.330 V | ss_hot, +2 kV, 2 ns | extracted core, schematic pad |
-| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.155 V | tt, 10 ns | extracted core, schematic pad |
-| function, +2 kV pad to VSS | at most 2.8 V | 1.330 V | ss_hot, 2 ns | extracted core, schematic pad |
+| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 1.372 V | ss_hot, +2 kV, 2 ns | extracted core, schematic pad |
+| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.186 V | tt, 2 ns | extracted core, schematic pad |
+| function, +2 kV pad to VSS | at most 2.8 V | 1.372 V | ss_hot, 2 ns | extracted core, schematic pad |
 | hold and hold_tail, GATE above half the rail | at least 400 / 1000 ns | 2000 ns (whole window) | every corner | extracted core, schematic pad |
 | ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.027 mA | ff_hot, sample 5 | extracted core, schematic pad |
 | clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.753 uA (BigFET 1.152, driver 0.504, trigger 0.097) | ff_cold at 85 C | extracted core |
-| pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 22.24 nA | ff_hot, ff_cold | schematic |
+| pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 24.15 nA | ff_cold, ff_hot | schematic |
 | total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.037 uA | tt | extracted core, schematic pad |
 | model_agreement, rail at 2 kV | at most 10 % | 0.44 % | ss_cold, 2 ns | model against extracted core |
 | rail_peak_4kv (stretch) | at most 3.0 V | 3.280 V, missed | ss_hot | model |
-| steer_oxide, steering gate to drain | at most 2.8 V | 1.579 V | ss_hot, +2 kV, 2 ns | schematic |
-| steer_nmos_vds, steering NMOS | at most 2.0 V | 1.685 V | ss_cold, +2 kV, 2 ns | schematic |
-| steer_pmos_vds, steering PMOS | at most 2.2 V | 1.020 V | ff_cold, +2 kV, 2 ns | schematic |
-| secondary_vds, secondary NMOS | at most 2.0 V | 1.330 V | ss_hot, +2 kV, 2 ns | extracted core, schematic pad |
-| powered_rail_peak, zap into the charged rail | at most 2.4 V | 2.804 V, missed | ff_hot, open, 2 ns | extracted core |
-| powered_gate_peak, powered pad zap | at most 2.8 V | 1.966 V | ff_cold, open, +2 kV, 2 ns | extracted core, schematic pad |
-| powered_secondary_vds | at most 2.0 V | 1.966 V | ff_cold, open, +2 kV, 2 ns | extracted core, schematic pad |
-| powered_steer_oxide | at most 2.8 V | 2.647 V | ff_cold, 1 ohm, -2 kV, 2 ns | schematic |
-| powered_steer_nmos_vds | at most 2.0 V | 1.758 V | ss_cold, open, +2 kV, 2 ns | schematic |
-| powered_steer_pmos_vds | at most 2.2 V | 1.837 V | ff_cold, 1 ohm, -2 kV, 2 ns | schematic |
-| release_current, 1 ohm, supply step or pad zap | at most 2 uA | 1.694 uA | ff_hot, supply step | extracted core, schematic pad |
+| steer_oxide, steering gate to drain | at most 2.8 V | 1.588 V | ss_hot, +2 kV, 2 ns | schematic |
+| steer_nmos_vds, steering NMOS | at most 2.0 V | 1.857 V | ss_cold, +2 kV, 2 ns | schematic |
+| steer_pmos_vds, steering PMOS | at most 2.2 V | 1.156 V | ff_cold, +2 kV, 2 ns | schematic |
+| secondary_vds, secondary NMOS | at most 2.0 V | 1.372 V | ss_hot, +2 kV, 2 ns | extracted core, schematic pad |
+| powered_rail_peak, zap into the charged rail | at most 2.4 V | 2.804 V, missed, out of reach | ff_hot, open, 2 ns | extracted core |
+| powered_gate_peak, powered pad zap from VDD | at most 2.8 V | 1.820 V | ff_cold, open, +2 kV, 2 ns | extracted core, schematic pad |
+| powered_secondary_vds, from VDD and from VSS | at most 2.0 V | 1.853 V | ff_cold, open, +2 kV from VSS, 2 ns | extracted core, schematic pad |
+| powered_secondary_vds_high, at 1.32 V, from VDD and from VSS | at most 2.0 V | 1.952 V | ss_cold, open, from VSS, 10 ns | extracted core, schematic pad |
+| powered_secondary_oxide, detector and secondary gates | at most 2.8 V | 2.149 V | ff_cold, open, -2 kV from VDD, 2 ns | extracted core, schematic pad |
+| powered_steer_oxide | at most 2.8 V | 2.712 V | ff_cold, 1 ohm, -2 kV from VDD, 2 ns | schematic |
+| powered_steer_nmos_vds | at most 2.0 V | 1.867 V | ss_cold, 1 ohm, +2 kV from VDD, 2 ns | schematic |
+| powered_steer_pmos_vds | at most 2.2 V | 2.116 V | ff_cold, 1 ohm, -2 kV from VDD, 2 ns | schematic |
+| release_current, 1 ohm, supply step or pad zap | at most 2 uA | 1.696 uA | ff_hot, supply step | extracted core, schematic pad |
 | release_falls | at most 1 | 1 at every corner | | extracted core, schematic pad |
-| Electrode error, 1 MOhm | none | 11.2 mV | ff corners | model from a schematic pad run |
+| Electrode error, 1 MOhm | none | 11.3 mV | ff corners | model from a schematic pad run |
 | Isolation noise, 0.5 to 150 Hz | none | 75.4 nV rms | ff_hot | model from a schematic .noise run |
+| Shot noise of the pad currents, 0.5 to 150 Hz | none | 1.06 uV rms at 85 C, 0.27 uV rms at 27 C | ff corners | model from schematic pad operating points |
 
-The steering and secondary rows and the powered rows are the project's own. The steering and secondary rows hold every device on PAD and CORE to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The powered rows apply every zap also to a domain held at the corner's supply through a header of 1 or 10 ohm, or with the header open and the rail still charged, since the domain is power-gated many times a second. The delay from the zap's step to GATE at the starting rail is 0.57 to 0.73 ns, where the extracted BigFET with an ideal gate allows 0.3 ns (`make bound`, doc/bound.csv), so powered_rail_peak stays pending with eight recorded driver attempts (design note "Clamp fired late from a charged rail").
+The steering and secondary rows and the powered rows are the project's own. The steering and secondary rows hold every device on PAD and CORE to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The steering units carry the junction resistance of the kit's own high-current ESD diodes (486 ohm um for p+ in n-well, 339 ohm um for n+ in p-well, `make kit-diode`), 20.5 ohm per PMOS unit and 7.25 ohm per NMOS unit with contacts, vias and metal, and the drains were grown until every steering row holds with it. Both steering channels conduct beside their junctions, with 0.12 to 1.45 mA at the pad's peak against 0.25 to 1.3 A in the junctions (CI run, datasheet sections 4.2 and 4.4). The powered rows apply every zap also to a domain held at the corner's supply through a header of 1 or 10 ohm, or with the header open and the rail still charged, with the pad idling at VDD and, for the positive zap, at VSS through a 1 MOhm electrode. The delay from the zap's step to GATE at the starting rail is 0.57 to 0.73 ns, where the extracted BigFET with an ideal gate allows 0.3 ns (`make bound`, doc/bound.csv), so powered_rail_peak is marked out of reach with the bound and its three best driver attempts (doc/attempts/) and stays printed as unmet.
 
-The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.4 % at 0.5 kV and within 0.65 % at 4 kV at every corner (CI run). The drawn cells take 1553 um2 (trigger), 10,415 um2 (driver) and 6243 um2 (BigFET), 18,211 um2 in all, as signoff reports them. The recorded targets below were run on the same design. `make crossings` (eight crossings, doc/crossings.csv) misses no unpowered row, but the powered pad zap at 1.32 V with slow or typical process puts up to 2.124 V on the secondary (ss, -20 C, res and cap bcs, open header, 2 ns) against the 2.0 V of powered_secondary_vds, in eleven runs, because the detector is referred to the rail's level before the zap (review V1, listed in signoff/pending). `make header-sweep` (doc/header_sweep.csv) holds the release rows at every header from 0.05 ohm to open at the corners and crossings, at most 1.694 uA and one fall. `make supply-step` (doc/supply_step.csv) gives the smallest supply step that fires the clamp, 0.26 V at ff_hot with a 1 or 10 ns edge and 0.31 V with a 100 ns edge, up to 0.56 V at ss_cold. `make stress` (doc/stress.csv) finds no device over its limit in the unpowered zaps. The TLP bench (`make tlp`, doc/tlp.csv) gives 1.65 V at 1 A and 2.42 V at 2 A across the rail clamp at tt, and 2.83 and 3.77 V from the pad. `make pad-cap` gives 0.19 to 0.20 pF of added pad capacitance powered and 0.22 to 0.27 pF unpowered (schematic).
+The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.4 % at 0.5 kV and within 0.65 % at 4 kV at every corner (CI run). The drawn cells take 1553 um2 (trigger), 10,415 um2 (driver) and 6243 um2 (BigFET), 18,211 um2 in all, as signoff reports them. The pad cells are not drawn yet. The recorded targets below were run on the same design unless the datasheet says otherwise. `make crossings` (doc/crossings.csv) runs the shortest bench of each block and the powered pad zap at eight crossings outside the locked corners. `make pad-cap` gives the added pad capacitance (datasheet section 10), which the longer steering drains raised about eight times. `make stress` (doc/stress.csv) holds every device facing PAD, CORE or the rail to its limits in the unpowered zaps. `make header-sweep`, `make supply-step` and `make tlp` were last run on the pad cells before this repair, so their records (doc/header_sweep.csv, doc/supply_step.csv, doc/tlp.csv) are of that design.
 
 ## 2 Use
 
