@@ -349,12 +349,13 @@ NMOS) is set by pad_leakage, and the junctions carry the rest.
      - 1.156
 
 The shortest bench of each block was also run at eight crossings that the
-locked corners leave out (``make crossings``, doc/crossings.csv, extracted
-core, schematic pad): slow and cold with the shortest trigger constant, fast
-and hot at 1.08 V with the longest, each process against the opposite
-passives, and slow and typical process at 1.32 V. No unpowered figure misses
-a row there. CORE peaks at 1.344 V (ss, -20 C, res and cap bcs), the rail at
-2.084 V, and the ramp current at 0.066 mA (ff, 85 C, 1.08 V, wcs).
+locked corners leave out (``make crossings``, doc/crossings.csv, 5280
+figures, extracted core, schematic pad): slow and cold with the shortest
+trigger constant, fast and hot at 1.08 V with the longest, each process
+against the opposite passives, and slow and typical process at 1.32 V. No
+figure misses a row there. CORE peaks at 1.372 V, the rail at 2.084 V, the
+ramp current at 0.066 mA (ff, 85 C, 1.08 V, wcs), and the steering NMOS at
+1.883 V (ss, -20 C, res and cap bcs).
 
 4.3 Hold
 --------
@@ -556,8 +557,13 @@ zap's current has peaked, so the junction current read there is lower.
    :header-rows: 1
 
 The powered pad zap was also run at the eight crossings, with the same idle
-levels, headers and edges as the rows (``make crossings``, doc/crossings.csv,
-section 4.2).
+levels, headers and edges as the rows and also at 1.32 V at each crossing
+(``make crossings``, doc/crossings.csv, section 4.2). No figure misses a row.
+CORE peaks at 1.978 V at ss, -20 C, res and cap bcs and 1.32 V (pad from VDD,
+1 ohm, 10 ns), the case that no locked corner combines and that missed at
+2.124 V before the repair. The steering oxide peaks at 2.712 V and the
+steering PMOS at 2.133 V in the negative zap from VDD at the same crossing,
+and the detector and secondary oxide at 2.243 V (ss, -20 C, wcs, 1.32 V).
 
 4.5 Release
 -----------
@@ -878,7 +884,7 @@ R_e sqrt(2q sum|I| (f2 - f1)) over 0.5 to 150 Hz with R_e = 1 MOhm. The
 currents come from operating points of the pad cells at 1.32 V and at 27 C and
 85 C, at the corner's process and passives, with every device terminal on a
 pad node sensed apart. The figure leaves out the electrode's own 4kTR and any
-flicker of the leakage, and takes the pad capacitance (near 1 GOhm at
+flicker of the leakage, and takes the pad capacitance (about 630 MOhm at
 150 Hz) and the pad's slope resistance (about 65 MOhm at ff_hot and 85 C) as
 open. The figures come from the model bench of the CI run.
 
@@ -981,8 +987,12 @@ The added pad capacitance is the imaginary part of the pad current at 1 MHz
 with the pad at 0.66 V and CORE open, from ``make pad-cap`` (bench pad_cap
 at vdd = 1.32 V and each corner's temperature, schematic pad cells, run on
 the design of the CI run). With the domain unpowered the steering PMOS
-junctions are forward biased at 0.66 V, so the figure rises. The stacked
-steering cell adds about 0.06 pF to the powered figure of the previous cell.
+junctions are forward biased at 0.66 V, so the figure rises. The steering
+drains of the kit diode's width, grown to 1620 um (PMOS) and 1424 um (NMOS)
+of perimeter for the junction resistance, hold 925 and 859 um2 of drain, so
+the capacitance is about eight times that of the previous units (0.19 to
+0.20 pF powered). At 1.69 pF the pad is about 630 MOhm at 150 Hz, far above
+a 1 MOhm electrode.
 
 .. list-table::
    :header-rows: 1
@@ -991,20 +1001,20 @@ steering cell adds about 0.06 pF to the powered figure of the previous cell.
      - Domain at 1.32 V (pF)
      - Domain at 0 V (pF)
    * - tt
-     - 0.193
-     - 0.249
+     - 1.545
+     - 2.424
    * - ss_cold
-     - 0.197
-     - 0.274
+     - 1.630
+     - 2.514
    * - ss_hot
-     - 0.202
-     - 0.264
+     - 1.692
+     - 2.741
    * - ff_hot
-     - 0.193
-     - 0.219
+     - 1.469
+     - 2.206
    * - ff_cold
-     - 0.186
-     - 0.216
+     - 1.414
+     - 2.072
 
 11 Device stress
 ================

@@ -182,8 +182,8 @@ def shot_noise(currents, electrode_ohm=ELECTRODE_OHM, band=NOISE_BAND_HZ):
     opposing currents cancel in the offset but add their noise.
     """
     # Left out: the electrode's own 4kTR, which belongs to the source, and any
-    # flicker of the leakage currents. The pad capacitance (about 1 pF, near
-    # 1 GOhm at 150 Hz) and the pad's own slope resistance (tens of MOhm at
+    # flicker of the leakage currents. The pad capacitance (1.4 to 1.7 pF,
+    # about 0.6 GOhm at 150 Hz) and the pad's own slope resistance (tens of MOhm at
     # ff and 85 C) are taken as open, so the whole noise current flows
     # through the electrode.
     if isinstance(currents, (str, bytes)):
