@@ -58,7 +58,7 @@ doc/datasheet.rst gives every figure with its view and the run that made it. The
 
 The steering and secondary rows and the powered rows are the project's own. The steering and secondary rows hold every device on PAD and CORE to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The steering units carry the junction resistance of the kit's own high-current ESD diodes (486 ohm um for p+ in n-well, 339 ohm um for n+ in p-well, `make kit-diode`), 20.5 ohm per PMOS unit and 7.25 ohm per NMOS unit with contacts, vias and metal, and the drains were grown until every steering row holds with it. Both steering channels conduct beside their junctions, with 0.12 to 1.45 mA at the pad's peak against 0.25 to 1.3 A in the junctions (CI run, datasheet sections 4.2 and 4.4). The powered rows apply every zap also to a domain held at the corner's supply through a header of 1 or 10 ohm, or with the header open and the rail still charged, with the pad idling at VDD and, for the positive zap, at VSS through a 1 MOhm electrode. The delay from the zap's step to GATE at the starting rail is 0.57 to 0.73 ns, where the extracted BigFET with an ideal gate allows 0.3 ns (`make bound`, doc/bound.csv), so powered_rail_peak is marked out of reach with the bound and its three best driver attempts (doc/attempts/) and stays printed as unmet.
 
-The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.4 % at 0.5 kV and within 0.65 % at 4 kV at every corner (CI run). The drawn cells take 1553 um2 (trigger), 10,415 um2 (driver) and 6243 um2 (BigFET), 18,211 um2 in all, as signoff reports them. The pad cells are not drawn yet. The recorded targets below were run on the same design unless the datasheet says otherwise. `make crossings` (doc/crossings.csv) runs the shortest bench of each block and the powered pad zap at eight crossings outside the locked corners, and none of its 5280 figures misses a row; CORE peaks at 1.978 V in the powered +2 kV zap at ss, -20 C, res and cap bcs and 1.32 V, where it read 2.124 V before the repair. `make pad-cap` gives the added pad capacitance (datasheet section 10), which the longer steering drains raised about eight times. `make stress` (doc/stress.csv) holds every device facing PAD, CORE or the rail to its limits in the unpowered zaps. `make header-sweep`, `make supply-step` and `make tlp` were last run on the pad cells before this repair, so their records (doc/header_sweep.csv, doc/supply_step.csv, doc/tlp.csv) are of that design.
+The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.4 % at 0.5 kV and within 0.65 % at 4 kV at every corner (CI run). The drawn cells take 1553 um2 (trigger), 10,415 um2 (driver) and 6243 um2 (BigFET), 18,211 um2 in all, as signoff reports them. The pad cells are not drawn yet. The recorded targets below were run on the same design unless the datasheet says otherwise. `make crossings` (doc/crossings.csv) runs the shortest bench of each block and the powered pad zap at eight crossings outside the locked corners, and none of its 5280 figures misses a row. CORE peaks at 1.978 V in the powered +2 kV zap at ss, -20 C, res and cap bcs and 1.32 V, where it read 2.124 V before the repair. `make pad-cap` gives the added pad capacitance (datasheet section 10), which the longer steering drains raised about eight times. `make stress` (doc/stress.csv) holds every device facing PAD, CORE or the rail to its limits in the unpowered zaps. `make header-sweep`, `make supply-step` and `make tlp` were last run on the pad cells before this repair, so their records (doc/header_sweep.csv, doc/supply_step.csv, doc/tlp.csv) are of that design.
 
 ## 2 Use
 
