@@ -838,32 +838,34 @@ but the kit's models show no snapback or breakdown.
    * - tt
      - 1.651 / 2.418
      - 0.76
-     - 2.834 / 3.774
-     - 0.93
+     - 2.952 / 4.079
+     - 1.12
    * - ss_cold
      - 1.710 / 2.509
      - 0.81
-     - 2.922 / 3.891
-     - 0.97
+     - 3.054 / 4.209
+     - 1.16
    * - ss_hot
      - 1.808 / 2.737
      - 0.94
-     - 2.934 / 4.040
-     - 1.11
+     - 3.039 / 4.332
+     - 1.30
    * - ff_hot
      - 1.625 / 2.411
      - 0.77
-     - 2.752 / 3.715
-     - 0.95
+     - 2.857 / 4.006
+     - 1.14
    * - ff_cold
      - 1.555 / 2.242
      - 0.68
-     - 2.767 / 3.624
-     - 0.84
+     - 2.899 / 3.942
+     - 1.03
 
 The rail rating of section 4.1 holds at 2 kV HBM, about 1.33 A. At 2 A TLP
-the clamp reads 2.24 to 2.74 V, and the pad 3.62 to 4.04 V. CORE stays below
-1.39 V at every pad point (ss_cold). The points come from ``make tlp`` on the
+the clamp reads 2.24 to 2.74 V, and the pad 3.94 to 4.33 V, about 0.3 V more
+than with the previous steering units, because each unit now carries the
+junction resistance of the kit's high-current diodes. CORE stays below
+1.79 V at every pad point (ss_hot). The points come from ``make tlp`` on the
 design of the CI run.
 
 9 Electrode error and noise
@@ -1033,8 +1035,10 @@ each peak. The powered zaps are held by the own rows of section 4.4 instead,
 and the stress table does not cover them.
 
 The steering devices are drawn as units, each with its own drain, and the
-netlist assumes the counts and sizes in the table. Each unit's drain junction
-is netlisted as 16 slices (the unit and 15 slice devices with gate, drain and
+netlist assumes the counts and sizes in the table. Each drain is a stripe
+1.26 um wide with 1.0 um to its tap ring, as the kit's ESD diodes are drawn,
+so that their resistance per perimeter holds. Each unit's drain junction is
+netlisted as 16 slices (the unit and 15 slice devices with gate, drain and
 source on PAD), which carry no channel current.
 
 .. list-table::
@@ -1048,46 +1052,64 @@ source on PAD), which carry no channel current.
      - Zap of the drain-source peak
    * - pad_steer PMOS at VDD (MPS), gate VDD
      - 60 of 0.3 by 1.0
-     - 1.568
+     - 1.393
      - 2.2
-     - 1.568
-     - hbm_vdd, ss_hot, 2 ns
-   * - pad_steer PMOS at PAD (MPP), gate on the follower
-     - 60 of 0.3 by 0.4, 4.5 drain perimeter each
-     - 1.020
+     - 1.393
+     - hbm_vdd, ss_hot, 10 ns
+   * - pad_steer PMOS at PAD (MPP), gate in the window below the pad
+     - 60 of 0.3 by 0.4, 27.0 drain perimeter each
+     - 0.951
      - 2.2
-     - 0.710
-     - hbm_pad +2 kV, ff_cold, 2 ns
+     - 0.832
+     - hbm_pad -2 kV, ss_cold, 2 ns
    * - pad_steer NMOS upper (MNU), gate VDD
-     - 24 of 0.15 by 0.5, 5.94 drain perimeter each
-     - 1.686
+     - 24 of 0.15 by 0.5, 59.3 drain perimeter each
+     - 1.858
      - 2.0
-     - 2.030
+     - 1.794
      - hbm_pad +2 kV, ss_cold, 2 ns
    * - pad_steer NMOS middle (MNM), gate on the slowed VDD
      - 24 of 0.15 by 0.15
      - 1.343
      - 2.0
-     - 1.967
+     - 1.816
      - hbm_pad +2 kV, ss_cold, 2 ns
    * - pad_steer NMOS lower (MNL), gate VSS
      - 24 of 0.15 by 0.15
-     - 1.579
+     - 1.578
      - 2.0
-     - 1.579
+     - 1.578
+     - hbm_pad +2 kV, ss_hot, 2 ns
+   * - pad_steer window pull-down (MFD), gate VDD
+     - 1 of 2 by 0.3
+     - 1.793
+     - 2.2
+     - 0
+     - hbm_vdd, ss_hot, 10 ns
+   * - pad_steer window floor (MFU, MFM, MFL)
+     - 1 each of 0.6 by 0.5, 0.15, 0.15
+     - 1.588 (MFL)
+     - 2.0
+     - 1.816 (MFM)
      - hbm_pad +2 kV, ss_hot, 2 ns
    * - pad_secondary NMOS (MSEC)
      - 1 of 2.4 by 0.13
-     - 1.330
+     - 1.372
      - 2.0
-     - 0.849
+     - 0.791
      - hbm_pad +2 kV, ss_hot, 2 ns
-   * - pad_secondary detector PMOS (MDET)
+   * - pad_secondary detector PMOS (MDET), gate TSLOW
      - 1 of 4 by 0.2
-     - 0.849
+     - 0.791
      - 2.2
-     - 1.102
+     - 1.253
      - hbm_vdd, ss_cold, 10 ns
+   * - pad_secondary n+ diffusion on SG (MSGD), gate VSS
+     - 1 of 2 by 0.13
+     - 1.374
+     - 2.0
+     - 1.374
+     - hbm_pad +2 kV, ss_hot, 2 ns
    * - clamp_bigfet upper
      - 1300 fingers of 2 by 0.13
      - 1.490
@@ -1113,13 +1135,15 @@ source on PAD), which carry no channel current.
      - 1.824
      - hbm_vdd, ss_hot, 2 ns
 
-The other driver devices stay below 0.97 V drain to source. The front-end
-gate on CORE sees at most 1.330 V (hbm_pad +2 kV, ss_hot, 2 ns) against
-2.8 V, and every cap_cmim at most 2.0 V against its 15 V minimum breakdown.
-The rppd isolation resistor carries 2.00 V across it (no voltage limit in the
+The other driver devices stay below 0.97 V drain to source, and the diodes
+of the gate window (MFP, MFQ, MFN) below 0.84 V. The front-end gate on CORE
+sees at most 1.372 V (hbm_pad +2 kV, ss_hot, 2 ns) against 2.8 V, and every
+cap_cmim at most 2.16 V (CSG, from PAD to SG) against its 15 V minimum
+breakdown. The rppd isolation resistor carries 2.16 V across it (no voltage limit in the
 process specification). No device passes its limit at the locked corners.
-In the powered negative zap the steering oxide reaches 2.647 V (section 4.4),
-the closest any device comes to a limit.
+In the powered negative zap from VDD the steering oxide reaches 2.712 V and
+the window pull-down MFD 2.116 V (section 4.4), the closest any device comes
+to a limit.
 
 12 Layout
 =========
