@@ -186,7 +186,10 @@ once (section 4.5). ``make supply-step`` (bench supply_step, doc/supply_step.csv
 extracted core, schematic pad) holds the supply step volts below VDD for
 5 us and then raises it to VDD through 1 ohm, and brackets the smallest step
 that lifts GATE above half the rail within 10 mV. A user can judge the header
-and the neighbouring domains against the table.
+and the neighbouring domains against the table. The table was recorded on the pad cells
+before their repair and was not run again. The supply step does not reach
+the pad, and the repair adds only a 40 ns copy of TRIG (100 fF behind
+400 kOhm) to the trigger's 2 pF, so the thresholds are expected to hold.
 
 .. list-table::
    :header-rows: 1
@@ -584,23 +587,23 @@ the rail (own row release_falls).
      - Falls of GATE
    * - tt
      - 0.038
-     - 0.037
+     - 0.047
      - 1
    * - ss_cold
      - 0.007
-     - 0.008
+     - 0.019
      - 1
    * - ss_hot
      - 0.042
-     - 0.039
+     - 0.046
      - 1
    * - ff_hot
-     - 1.694
-     - 1.670
+     - 1.696
+     - 1.685
      - 1
    * - ff_cold
-     - 0.077
-     - 0.072
+     - 0.078
+     - 0.082
      - 1
 
 ``make header-sweep`` (doc/header_sweep.csv, extracted core, schematic pad)
@@ -610,7 +613,10 @@ release rows. None of its 286 figures misses them. The highest tail current
 is 1.694 uA (ff_hot, supply step, 3 ohm), and no run gives more than one fall
 of GATE. With the previous pad cells the open header at ss_cold_bcs gave two
 falls (design note "Second firing on a floating rail"). With the stacked
-steering cell that case gives none.
+steering cell that case gives none. The header sweep was last run on the pad cells before their
+repair (kit-diode junctions, gate window, kicked secondary) and was not run
+again, so its record is of that design. The release rows themselves come
+from the CI run of the repaired pad.
 
 5 Supply ramp
 =============
