@@ -1262,13 +1262,14 @@ takes about 3 s for one zap.
 ``make check`` runs the tests under tests/ and then ``signoff run`` on
 signoff/ain_esd.toml and signoff/clamp_core.toml. The CI run that this
 datasheet quotes (``.ci/run`` on a clean clone of the repaired pad with an
-empty HOME and CI set, 251 tests passed, 20 min wall and 112 CPU-minutes)
-ended with these lines:
+empty HOME and CI set, 251 tests passed, 18.6 min wall and 109 CPU-minutes)
+ended with these lines. An earlier run of the same netlists, before the last
+documents and records, gave the same row figures.
 
 ::
 
-    OPEN  spec         32 of 33 items passed, 732 s
-    PASS  faults       3 of 3 items passed, 357 s
+    OPEN  spec         32 of 33 items passed, 630 s
+    PASS  faults       3 of 3 items passed, 396 s
     SIGNOFF OPEN ain_esd (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS clamp_core: 6 passed; not applicable: lef, rebuilt, goals
 
