@@ -99,4 +99,4 @@ The pad's idle level moves the figures as follows. For +2 kV, CORE peaks highest
 
 The powered rows now start every pad zap with the pad at VDD, and a second set of rows (names ending in _vss) runs the +2 kV zap from VSS with the header open at both edges, where VSS binds. powered_secondary_oxide and powered_secondary_oxide_vss read the largest of the four oxide figures against 2.8 V. powered_secondary_vds_high and powered_secondary_vds_high_vss hold the top of the supply at tt, ss_cold and ss_hot through vdd = 1.32 V in the row's `at`. Against the rows before, this adds 34 runs of hbm_pad_powered to a sign-off (10 from VSS at the locked corners, 24 at the top of the supply), about 15 CPU-minutes at 25 s a run.
 
-The ss_cold_high_bcs crossing combines res and cap bcs with slow cold process, which no locked corner does, so it stays a record of make crossings (1.974 V, 26 mV under the row). make crossings itself was not rerun, and its record does not yet start the pad from VDD or VSS.
+The ss_cold_high_bcs crossing combines res and cap bcs with slow cold process, which no locked corner does, so it stays a record of make crossings (1.974 V, 26 mV under the row). make crossings was later run again with the powered rows' idle levels and the repaired steering cell, and that crossing reads 1.978 V there (pad from VDD, 1 ohm, 10 ns edge, doc/crossings.csv).

@@ -70,7 +70,7 @@ The added pad capacitance is taken by the pad_cap bench (`make pad-cap`, that is
 | ff_hot | 0.193 | 0.219 | 1.446 | 2.183 |
 | ff_cold | 0.186 | 0.216 | 1.387 | 2.053 |
 
-The junction areas grow with the kit diode's stripe width as well as with the perimeter (925 um2 of PMOS and 859 um2 of NMOS drain, against 66 and 53 um2 before), so the capacitance grows about 8 times, more than the 0.90 pF of the review's trial, whose units were narrower. At 150 Hz 1.7 pF is about 620 MOhm, still far above a 1 MOhm electrode.
+The junction areas grow with the kit diode's stripe width as well as with the perimeter (925 um2 of PMOS and 859 um2 of NMOS drain, against 66 and 53 um2 before), so the capacitance grows about 8 times, more than the 0.90 pF of the review's trial, whose units were narrower. At 150 Hz 1.7 pF is about 620 MOhm, still far above a 1 MOhm electrode. The committed-cell columns were taken with the secondary as it was before its rework. With the reworked secondary, whose 25 fF capacitor sits on the pad, make pad-cap reads 1.414 to 1.692 pF powered and 2.072 to 2.741 pF unpowered (datasheet section 10).
 
 ## 5 Steering rows of the committed cell
 
