@@ -15,8 +15,12 @@ x_trigger   vdd_clamp vss_clamp trig      clamp_trigger
 x_driver    vdd_clamp vss_clamp trig gate clamp_driver
 x_bigfet    vdd_clamp vss_clamp gate      clamp_bigfet
 
-* pad cell
-x_steer     pad vdd 0                     pad_steer
+* pad cell, with the steering units' series resistance of ain_esd.spice
+x_steer     pad vdd 0 steer_nwell steer_pwell steer_psource steer_nsource pad_steer
+rps         steer_nwell   vdd {20.5 / 60}
+rpc         steer_psource vdd {23 / 60}
+rns         steer_pwell   0   {7.25 / 24}
+rnc         steer_nsource 0   {22.2 / 24}
 x_secondary pad core gate trig 0          pad_secondary
 
 .include loads.spice

@@ -32,7 +32,7 @@ x_dut   pad core vdd 0 ain_esd
 save v(pad) v(core) v(vdd) v(x_dut.x_steer.pmos_mid) v(x_dut.x_steer.follow)
 + v(x_dut.x_steer.nmos_upper) v(x_dut.x_steer.nmos_lower) v(x_dut.x_steer.vdd_slow) v(x_dut.x_secondary.sg) v_supply#branch
 + v(x_dut.x_steer.follow_upper) v(x_dut.x_steer.follow_lower)
-+ @r.x_dut.x_steer.rps[i] @r.x_dut.x_steer.rpc[i] @r.x_dut.x_steer.rns[i] @r.x_dut.x_steer.rnc[i]
++ @r.x_dut.rps[i] @r.x_dut.rpc[i] @r.x_dut.rns[i] @r.x_dut.rnc[i]
 save v(x_dut.x_secondary.tslow)
 tran 0.1n 2.1u
 

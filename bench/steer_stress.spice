@@ -84,10 +84,10 @@ meas tran steer_pmos_vds max pmos_vds
 * source, so both are read from the resistor currents (mA). PMOS currents
 * flow into VDD and NMOS currents out of VSS, so each reads positive in its
 * own zap.
-let i_pmos_channel  = 1e3 * @r.x_dut.x_steer.rpc[i]
-let i_pmos_junction = 1e3 * @r.x_dut.x_steer.rps[i]
-let i_nmos_channel  = -1e3 * @r.x_dut.x_steer.rnc[i]
-let i_nmos_junction = -1e3 * @r.x_dut.x_steer.rns[i]
+let i_pmos_channel  = 1e3 * @r.x_dut.rpc[i]
+let i_pmos_junction = 1e3 * @r.x_dut.rps[i]
+let i_nmos_channel  = -1e3 * @r.x_dut.rnc[i]
+let i_nmos_junction = -1e3 * @r.x_dut.rns[i]
 let mpp_source_gate = v(pad) - p_gate
 
 * The peak is the pad's largest swing from its level before the zap, since a

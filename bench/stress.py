@@ -55,7 +55,7 @@ HEADER = [
     "(pad to VSS, +2, -2, +1 and +0.5 kV, VDD open) and hbm_vdd (+2 kV into VDD, PAD open), rise 2 and 10 ns,",
     "2 us window, at the five corners of signoff/ain_esd.limits.toml, and names the zap that gave it.",
     "Nodes are the ngspice names of the flattened netlist. Each device is read at its own terminals, so",
-    "the steering units are read at nwell, pwell and their stack nodes inside the series resistors RPS and RNS, and",
+    "the steering units are read at their rail-side ports and stack nodes inside the series resistors of ain_esd.spice, and",
     "the clamp devices at vdd_clamp and vss_clamp inside the 0.1 ohm buses. vjn is the larger of drain",
     "and source to bulk. A row whose terminals are tied to one net reads zero and names no zap.",
     "zaps_over counts the zaps, out of zaps, whose peak passes the limit.",

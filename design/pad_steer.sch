@@ -10,6 +10,10 @@ pad_steer.sch   stacked steering transistors at the pad
 C {iopin.sym} -400 -860 0 1 {name=p_pad lab=PAD}
 C {iopin.sym} -400 -820 0 1 {name=p_vdd lab=VDD}
 C {iopin.sym} -400 -780 0 1 {name=p_vss lab=VSS}
+C {iopin.sym} -400 -740 0 1 {name=p_nwell lab=NWELL}
+C {iopin.sym} -400 -700 0 1 {name=p_pwell lab=PWELL}
+C {iopin.sym} -400 -660 0 1 {name=p_psource lab=PSOURCE}
+C {iopin.sym} -400 -620 0 1 {name=p_nsource lab=NSOURCE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MPS
 w=0.3u
 l=1.0u
@@ -24,8 +28,8 @@ ps=2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
 C {lab_pin.sym} 20 -670 0 1 {name=l1 sig_type=std_logic lab=pmos_mid}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -730 0 1 {name=l3 sig_type=std_logic lab=pmos_source}
-C {lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=nwell}
+C {lab_pin.sym} 20 -730 0 1 {name=l3 sig_type=std_logic lab=PSOURCE}
+C {lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=NWELL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -540 0 0 {name=MPP
 w=0.3u
 l=0.4u
@@ -41,7 +45,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 20 -510 0 1 {name=l5 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} -20 -540 0 0 {name=l6 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 20 -570 0 1 {name=l7 sig_type=std_logic lab=pmos_mid}
-C {lab_pin.sym} 20 -540 0 1 {name=l8 sig_type=std_logic lab=nwell}
+C {lab_pin.sym} 20 -540 0 1 {name=l8 sig_type=std_logic lab=NWELL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -620 0 0 {name=MPJ
 w=0.15u
 l=0.13u
@@ -57,21 +61,14 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 820 -590 0 1 {name=l9 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 780 -620 0 0 {name=l10 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 820 -650 0 1 {name=l11 sig_type=std_logic lab=PAD}
-C {lab_pin.sym} 820 -620 0 1 {name=l12 sig_type=std_logic lab=nwell}
-C {res.sym} 1000 -620 0 0 {name=RPS
-value=20.5
-footprint=1206
-device=resistor
-m=60}
-C {lab_pin.sym} 1000 -650 0 1 {name=l13 sig_type=std_logic lab=nwell}
-C {lab_pin.sym} 1000 -590 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -620 0 1 {name=l12 sig_type=std_logic lab=NWELL}
 C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=RF
 w=1u
 l=114u
 b=0
 m=1
 model=rppd
-body=VSS
+body=PWELL
 spiceprefix=X}
 C {lab_pin.sym} 0 -270 0 1 {name=l15 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 0 -210 0 1 {name=l16 sig_type=std_logic lab=follow}
@@ -90,7 +87,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 3220 -730 0 1 {name=l17 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 3180 -700 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 -670 0 1 {name=l19 sig_type=std_logic lab=follow_upper}
-C {lab_pin.sym} 3220 -700 0 1 {name=l20 sig_type=std_logic lab=pwell}
+C {lab_pin.sym} 3220 -700 0 1 {name=l20 sig_type=std_logic lab=PWELL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -540 0 0 {name=MFM
 w=0.6u
 l=0.15u
@@ -106,7 +103,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 3220 -570 0 1 {name=l63 sig_type=std_logic lab=follow_upper}
 C {lab_pin.sym} 3180 -540 0 0 {name=l64 sig_type=std_logic lab=vdd_slow}
 C {lab_pin.sym} 3220 -510 0 1 {name=l65 sig_type=std_logic lab=follow_lower}
-C {lab_pin.sym} 3220 -540 0 1 {name=l66 sig_type=std_logic lab=pwell}
+C {lab_pin.sym} 3220 -540 0 1 {name=l66 sig_type=std_logic lab=PWELL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -380 0 0 {name=MFL
 w=0.6u
 l=0.15u
@@ -122,7 +119,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 3220 -410 0 1 {name=l67 sig_type=std_logic lab=follow_lower}
 C {lab_pin.sym} 3180 -380 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 -350 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3220 -380 0 1 {name=l70 sig_type=std_logic lab=pwell}
+C {lab_pin.sym} 3220 -380 0 1 {name=l70 sig_type=std_logic lab=PWELL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MNU
 w=0.15u
 l=0.5u
@@ -138,7 +135,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 20 -90 0 1 {name=l21 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} -20 -60 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 sig_type=std_logic lab=nmos_upper}
-C {lab_pin.sym} 20 -60 0 1 {name=l24 sig_type=std_logic lab=pwell}
+C {lab_pin.sym} 20 -60 0 1 {name=l24 sig_type=std_logic lab=PWELL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNM
 w=0.15u
 l=0.15u
@@ -154,7 +151,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 20 70 0 1 {name=l25 sig_type=std_logic lab=nmos_upper}
 C {lab_pin.sym} -20 100 0 0 {name=l26 sig_type=std_logic lab=vdd_slow}
 C {lab_pin.sym} 20 130 0 1 {name=l27 sig_type=std_logic lab=nmos_lower}
-C {lab_pin.sym} 20 100 0 1 {name=l28 sig_type=std_logic lab=pwell}
+C {lab_pin.sym} 20 100 0 1 {name=l28 sig_type=std_logic lab=PWELL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNL
 w=0.15u
 l=0.15u
@@ -169,8 +166,8 @@ ps=2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"}
 C {lab_pin.sym} 20 230 0 1 {name=l29 sig_type=std_logic lab=nmos_lower}
 C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 290 0 1 {name=l31 sig_type=std_logic lab=nmos_source}
-C {lab_pin.sym} 20 260 0 1 {name=l32 sig_type=std_logic lab=pwell}
+C {lab_pin.sym} 20 290 0 1 {name=l31 sig_type=std_logic lab=NSOURCE}
+C {lab_pin.sym} 20 260 0 1 {name=l32 sig_type=std_logic lab=PWELL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNJ
 w=0.15u
 l=0.13u
@@ -186,21 +183,14 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 820 70 0 1 {name=l33 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 780 100 0 0 {name=l34 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 820 130 0 1 {name=l35 sig_type=std_logic lab=PAD}
-C {lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=pwell}
-C {res.sym} 1000 100 0 0 {name=RNS
-value=7.25
-footprint=1206
-device=resistor
-m=24}
-C {lab_pin.sym} 1000 70 0 1 {name=l37 sig_type=std_logic lab=pwell}
-C {lab_pin.sym} 1000 130 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=PWELL}
 C {sg13g2_pr/rhigh.sym} 0 520 0 0 {name=RVS
 w=0.5u
 l=18u
 b=0
 m=1
 model=rhigh
-body=VSS
+body=PWELL
 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 550 0 1 {name=l40 sig_type=std_logic lab=vdd_slow}
@@ -212,20 +202,6 @@ model=cap_cmim
 spiceprefix=X}
 C {lab_pin.sym} 800 490 0 1 {name=l41 sig_type=std_logic lab=vdd_slow}
 C {lab_pin.sym} 800 550 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {res.sym} 1000 -460 0 0 {name=RPC
-value=23
-footprint=1206
-device=resistor
-m=60}
-C {lab_pin.sym} 1000 -490 0 1 {name=l43 sig_type=std_logic lab=pmos_source}
-C {lab_pin.sym} 1000 -430 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {res.sym} 1000 260 0 0 {name=RNC
-value=22.2
-footprint=1206
-device=resistor
-m=24}
-C {lab_pin.sym} 1000 230 0 1 {name=l45 sig_type=std_logic lab=nmos_source}
-C {lab_pin.sym} 1000 290 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MFP
 w=0.3u
 l=0.4u
@@ -241,7 +217,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 2420 -730 0 1 {name=l47 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 2380 -700 0 0 {name=l48 sig_type=std_logic lab=follow_mid}
 C {lab_pin.sym} 2420 -670 0 1 {name=l49 sig_type=std_logic lab=follow_mid}
-C {lab_pin.sym} 2420 -700 0 1 {name=l50 sig_type=std_logic lab=nwell}
+C {lab_pin.sym} 2420 -700 0 1 {name=l50 sig_type=std_logic lab=NWELL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -540 0 0 {name=MFQ
 w=0.3u
 l=0.4u
@@ -257,7 +233,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 2420 -570 0 1 {name=l51 sig_type=std_logic lab=follow_mid}
 C {lab_pin.sym} 2380 -540 0 0 {name=l52 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 2420 -510 0 1 {name=l53 sig_type=std_logic lab=follow}
-C {lab_pin.sym} 2420 -540 0 1 {name=l54 sig_type=std_logic lab=nwell}
+C {lab_pin.sym} 2420 -540 0 1 {name=l54 sig_type=std_logic lab=NWELL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -380 0 0 {name=MFD
 w=2u
 l=0.3u
@@ -273,7 +249,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 2420 -410 0 1 {name=l55 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 2380 -380 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -350 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 -380 0 1 {name=l58 sig_type=std_logic lab=nwell}
+C {lab_pin.sym} 2420 -380 0 1 {name=l58 sig_type=std_logic lab=NWELL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -220 0 0 {name=MFN
 w=0.3u
 l=0.13u
@@ -289,11 +265,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as
 C {lab_pin.sym} 2420 -250 0 1 {name=l59 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 2380 -220 0 0 {name=l60 sig_type=std_logic lab=follow}
 C {lab_pin.sym} 2420 -190 0 1 {name=l61 sig_type=std_logic lab=PAD}
-C {lab_pin.sym} 2420 -220 0 1 {name=l62 sig_type=std_logic lab=pwell}
+C {lab_pin.sym} 2420 -220 0 1 {name=l62 sig_type=std_logic lab=PWELL}
 T {two-high PMOS units to VDD} -40 -820 0 0 0.3 0.3 {}
 T {MPS, 60 units of 0.3 um by 1.0 um, gate on VDD, off in operation.
 The longer channel halves the PMOS leakage of the 0.4 um first cut.
-Its source has its own resistor RPC, so the channel current is read apart.} 80 -760 0 0 0.2 0.2 {layer=8}
+Its source is the port PSOURCE, so the channel current is read apart.} 80 -760 0 0 0.2 0.2 {layer=8}
 T {MPP, 60 units of 0.3 um by 0.4 um on PAD, gate on follow. It conducts
 in a positive zap, since the gate window holds follow about 0.6 to 0.8 V
 under PAD. In a negative zap follow stops at MFL and MPP pulls pmos_mid
@@ -331,7 +307,7 @@ T {MNM, 0.15 um by 0.15 um, gate on vdd_slow. It holds nmos_lower
 near the pre-zap rail while a charged rail overshoots, so no
 unit carries the whole pad.} 80 120 0 0 0.2 0.2 {layer=8}
 T {MNL, 0.15 um by 0.15 um, gate on VSS, off in operation. Its source
-has its own resistor RNC. Middle diffusions strapped across the units.} 80 280 0 0 0.2 0.2 {layer=8}
+is the port NSOURCE. Middle diffusions strapped across the units.} 80 280 0 0 0.2 0.2 {layer=8}
 T {RVS, rhigh 0.5 um by 18 um, about 55 kOhm, with CVS, cap_cmim
 8.2 um by 8.2 um, 0.1 pF: vdd_slow lags VDD by about 6 ns} -40 580 0 0 0.2 0.2 {layer=8}
 T {Each unit's drain junction is netlisted as 16 slices: one on MPP or MNU
@@ -342,30 +318,11 @@ voltage across them and carry no current. Doubling the slices moves
 pad_peak by less than 20 mV (tests/test_slices.py). More slices add
 gate-edge junction leakage and gate capacitance of the slice instances
 that the drawn unit does not have.} 1200 -820 0 0 0.2 0.2 {layer=8}
-T {junction resistor per PMOS unit (RPS), 20.5 ohm. The junction term is
-the kit diodes' 486 ohm um over the unit's 27.0 um; the rest are maximum
-values of the SG13G2 Process Specification (Contact & Via Resistances,
-and Resistances, Line Width Deltas, Temperature Coefficients)
-  junction, diffusion and well  486 / 27.0 um    18.00
-  drain contacts    32 x 22 ohm in parallel       0.69
-  drain Via1        32 x 20 ohm in parallel       0.63
-  tap contacts      64 x 22 ohm in parallel       0.34
-  tap Via1          64 x 20 ohm in parallel       0.31
-  Metal1 straps      2 x 0.5 sq x 0.135 ohm       0.14
-  Metal2 fingers     2 x 2 sq x 0.103 ohm         0.41
-  total                                          20.52} 1200 -600 0 0 0.2 0.2 {layer=8}
-T {junction resistor per NMOS unit (RNS), 7.25 ohm, same sources
-  junction, diffusion and well  339 / 59.32 um    5.71
-  drain contacts    64 x 22 ohm in parallel       0.34
-  drain Via1        64 x 20 ohm in parallel       0.31
-  tap contacts     128 x 22 ohm in parallel       0.17
-  tap Via1         128 x 20 ohm in parallel       0.16
-  Metal1 straps      2 x 0.5 sq x 0.135 ohm       0.14
-  Metal2 fingers     2 x 2 sq x 0.103 ohm         0.41
-  total                                           7.25} 1200 -330 0 0 0.2 0.2 {layer=8}
-T {channel resistors RPC 23 ohm and RNC 22.2 ohm: the same drain
-contacts, Via1 and metal, and 2 source contacts and 2 Via1 per unit.
-The resistors sit on the rail side so that the drains stay on PAD, and
-the benches read the junction and channel currents from them. m is the
-unit count, since the units are identical and their resistors are in
-parallel (design note "Steering series resistance").} 1200 -80 0 0 0.2 0.2 {layer=8}
+T {Rail-side nets as ports: NWELL is the PMOS units' n-well with its N+
+ring, PWELL the substrate under the NMOS units with its P+ ring,
+PSOURCE and NSOURCE the sources of MPS and MNL. ain_esd.spice joins
+them to VDD and VSS through each unit's series resistance (junction,
+contacts, vias and metal), which a capacitance-only extraction does
+not see, so the drawn leaf holds no ideal resistor. The benches read
+the junction and channel currents from those resistors. The kit
+resistors' bodies are on PWELL, the substrate that they sit on.} 1200 -600 0 0 0.2 0.2 {layer=8}

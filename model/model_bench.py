@@ -174,7 +174,8 @@ PAD_CELL = f"""
 v_supply vdd 0 dc {{supply}}
 v_pad    pad 0 dc {{pad}} ac 1
 v_gate   gate 0 dc 0
-x_steer     pad vdd 0        pad_steer
+* rail-side ports on the rails: their series resistance carries nanoamperes here
+x_steer     pad vdd 0 vdd 0 vdd 0  pad_steer
 x_secondary pad core gate vdd 0  pad_secondary"""
 
 
@@ -187,8 +188,11 @@ x_secondary pad core gate vdd 0  pad_secondary"""
 RESISTORS  = {"rppd", "rhigh", "rsil"}
 NODE_COUNT = {"r": 2, "c": 2, "d": 2, "m": 4}
 
-# top-level nets of the pad-cell ports, CORE through v_load to the front-end gate
-CONNECTIONS = {"pad": "pad", "vdd": "vdd", "vss": "0", "core": "core_cell", "gate": "gate", "trig": "vdd"}
+# top-level nets of the pad-cell ports, CORE through v_load to the front-end gate;
+# the steering cell's rail-side ports sit on their rails, since their series
+# resistance (under an ohm, ain_esd.spice) carries only nanoamperes here
+CONNECTIONS = {"pad": "pad", "vdd": "vdd", "vss": "0", "core": "core_cell", "gate": "gate", "trig": "vdd",
+               "nwell": "vdd", "pwell": "0", "psource": "vdd", "nsource": "0"}
 
 
 def subcircuit(text, cell):

@@ -13,29 +13,29 @@ import kit
 NETS = ("pmos_mid", "follow", "nmos_upper", "nmos_lower", "vdd_slow", "follow_upper", "follow_lower")
 
 # The include reads pad, vdd, the x_dut.x_steer nets and the currents of the
-# four series resistors, so a stub hierarchy with sources on those nets and
-# set drops on the resistors stands in for the IP.
+# four series resistors of the IP level, so a stub hierarchy with sources on
+# those nets and set drops on the resistors stands in for the IP.
 DECK = """* steering stress on set voltages
-.subckt stub_steer PAD VDD VSS
+.subckt stub_steer PAD VDD VSS NWELL PWELL PSOURCE NSOURCE
 {sources}
-v_nwell       nwell       VDD pwl(0 0 5n {drops[0]} 10n 0)
-v_pmos_source pmos_source VDD pwl(0 0 5n {drops[1]} 10n 0)
-v_pwell       pwell       VSS pwl(0 0 5n {drops[2]} 10n 0)
-v_nmos_source nmos_source VSS pwl(0 0 5n {drops[3]} 10n 0)
-rps nwell       VDD 10
-rpc pmos_source VDD 20
-rns pwell       VSS 5
-rnc nmos_source VSS 25
+v_nwell       NWELL   VDD pwl(0 0 5n {drops[0]} 10n 0)
+v_pmos_source PSOURCE VDD pwl(0 0 5n {drops[1]} 10n 0)
+v_pwell       PWELL   VSS pwl(0 0 5n {drops[2]} 10n 0)
+v_nmos_source NSOURCE VSS pwl(0 0 5n {drops[3]} 10n 0)
 .ends
 .subckt stub_dut PAD CORE VDD VSS
-x_steer PAD VDD VSS stub_steer
+x_steer PAD VDD VSS nwell pwell psource nsource stub_steer
+rps nwell   VDD 10
+rpc psource VDD 20
+rns pwell   VSS 5
+rnc nsource VSS 25
 .ends
 vpad pad 0 pwl(0 {pad_start} 5n {pad} 10n {pad_start})
 vvdd vdd 0 pwl(0 0 5n {vdd} 10n 0)
 x_dut pad core vdd 0 stub_dut
 rcore core 0 1k
 .control
-save all @r.x_dut.x_steer.rps[i] @r.x_dut.x_steer.rpc[i] @r.x_dut.x_steer.rns[i] @r.x_dut.x_steer.rnc[i]
+save all @r.x_dut.rps[i] @r.x_dut.rpc[i] @r.x_dut.rns[i] @r.x_dut.rnc[i]
 tran 0.1n 10n
 let pad_magnitude = abs(v(pad))
 meas tran pad_peak max pad_magnitude

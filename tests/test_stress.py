@@ -115,11 +115,11 @@ def test_steering_nodes_of_the_cell():
     elements, _ = stress.bench_parts("hbm_pad")
     devices = {device["path"]: device for device in stress.ip_devices(elements)}
     assert devices["x_dut.x_steer.XMNU"]["nodes"] == {
-        "d": "pad", "g": "vdd", "s": "x_dut.x_steer.nmos_upper", "b": "x_dut.x_steer.pwell"}
+        "d": "pad", "g": "vdd", "s": "x_dut.x_steer.nmos_upper", "b": "x_dut.steer_pwell"}
     assert devices["x_dut.x_steer.XMNM"]["nodes"]["g"] == "x_dut.x_steer.vdd_slow"
     assert devices["x_dut.x_steer.XMPP"]["nodes"] == {
-        "d": "pad", "g": "x_dut.x_steer.follow", "s": "x_dut.x_steer.pmos_mid", "b": "x_dut.x_steer.nwell"}
-    assert devices["x_dut.x_steer.XMPS"]["nodes"]["s"] == "x_dut.x_steer.pmos_source"
+        "d": "pad", "g": "x_dut.x_steer.follow", "s": "x_dut.x_steer.pmos_mid", "b": "x_dut.steer_nwell"}
+    assert devices["x_dut.x_steer.XMPS"]["nodes"]["s"] == "x_dut.steer_psource"
     assert devices["x_load"]["nodes"]["g"] == "core"
     assert "x_decap" not in devices
 
