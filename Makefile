@@ -40,7 +40,7 @@ $(NETLIST)/%.spice: design/%.sch design/%.sym
 # ----------------------------------------------------------------------------
 
 LAYOUT_CELLS   = clamp_trigger clamp_driver clamp_bigfet
-RESISTOR_CELLS = clamp_trigger clamp_driver
+RESISTOR_CELLS = clamp_trigger clamp_driver pad_steer pad_secondary
 MERGED_CELLS   = clamp_bigfet
 PYTHON_EXE    ?= python3
 
