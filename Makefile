@@ -39,9 +39,10 @@ $(NETLIST)/%.spice: design/%.sch design/%.sym
 # Layout
 # ----------------------------------------------------------------------------
 
-LAYOUT_CELLS   = clamp_trigger clamp_driver clamp_bigfet
+LAYOUT_CELLS   = clamp_trigger clamp_driver clamp_bigfet pad_steer pad_secondary
 RESISTOR_CELLS = clamp_trigger clamp_driver pad_steer pad_secondary
 MERGED_CELLS   = clamp_bigfet
+SLICED_CELLS   = pad_steer
 PYTHON_EXE    ?= python3
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -61,31 +62,39 @@ build/gds/%.gds: layout/%.tcl
 	$(if $(filter $*,$(RESISTOR_CELLS)),$(PYTHON_EXE) layout/resistor_layers.py $@)
 
 # ----------------------------------------------------------------------------
-# Extracted netlists with merged fingers
+# Extracted netlists with merged fingers and sliced junctions
 # ----------------------------------------------------------------------------
 
-extracted: $(MERGED_CELLS:%=build/merged/%.spice)
+extracted: $(MERGED_CELLS:%=build/merged/%.spice) $(SLICED_CELLS:%=build/sliced/%.spice)
 
 # signoff extract writes a cell's configured extracted netlist in place of
-# Magic's, so the setting of a merged cell is emptied here to get Magic's own
-# netlist. The other cells have no such entry, which -D refuses.
+# Magic's, so the setting of a merged or sliced cell is emptied here to get
+# Magic's own netlist. The other cells have no such entry, which -D refuses.
+# signoff/pad_cells.toml lists every drawn cell.
 build/extracted/%.spice: build/gds/%.gds $(NETLIST)/%.spice
 	rm -f $@
-	signoff extract -j 1 $(if $(filter $*,$(MERGED_CELLS)),-D $*_merged=) signoff/clamp_core.toml $*
+	signoff extract -j 1 $(if $(filter $*,$(MERGED_CELLS)),-D $*_merged=) \
+	  $(if $(filter $*,$(SLICED_CELLS)),-D $*_sliced=) signoff/pad_cells.toml $*
 	test -s $@
 
 build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py $< $@
 
+# The steering units' drains carry amperes, so each is cut into the
+# schematic's slices after the merge (architecture, Layout and model).
+build/sliced/%.spice: build/extracted/%.spice $(NETLIST)/%.spice layout/slice_junctions.py layout/merge_fingers.py
+	mkdir -p build/sliced
+	python3 layout/slice_junctions.py $(NETLIST)/$*.spice $< $@
+
 # ----------------------------------------------------------------------------
 # Inputs of the sign-off configurations
 # ----------------------------------------------------------------------------
 
-# Every target that runs signoff/ain_esd.toml or signoff/clamp_core.toml needs
-# the netlists, the drawn cells and the merged BigFET that they read.
+# Every target that runs a sign-off configuration needs the netlists, the
+# drawn cells, the merged BigFET and the sliced steering cell that they read.
 CONFIG_INPUTS = $(CELLS:%=$(NETLIST)/%.spice) $(LAYOUT_CELLS:%=build/gds/%.gds) \
-                $(MERGED_CELLS:%=build/merged/%.spice)
+                $(MERGED_CELLS:%=build/merged/%.spice) $(SLICED_CELLS:%=build/sliced/%.spice)
 
 # ----------------------------------------------------------------------------
 # Bus resistance against an rc extraction, recorded outside CI
@@ -213,7 +222,7 @@ zap: $(CONFIG_INPUTS)
 test: netlist
 	python3 -m pytest -q tests
 
-CONFIGS = signoff/ain_esd.toml signoff/clamp_core.toml
+CONFIGS = signoff/ain_esd.toml signoff/clamp_core.toml signoff/pad_cells.toml
 
 # Every configuration runs even when an earlier one fails.
 signoff: $(CONFIG_INPUTS)
