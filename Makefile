@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check sweep kit-diode crossings header-sweep supply-step bound stress curves tlp pad-cap zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check pad-views sweep kit-diode crossings header-sweep supply-step bound stress curves tlp pad-cap zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -211,6 +211,15 @@ tlp: $(TLP_INPUTS)
 pad-cap: $(CONFIG_INPUTS)
 	signoff sim signoff/ain_esd.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --at vdd=1.32 \
 	  --out build/pad_cap -j 1
+
+# ----------------------------------------------------------------------------
+# Extracted pad cells against their schematics, recorded in doc/
+# ----------------------------------------------------------------------------
+
+PAD_VIEW_JOBS ?= 2
+
+pad-views: $(CONFIG_INPUTS)
+	python3 bench/pad_views.py --jobs $(PAD_VIEW_JOBS)
 
 # ----------------------------------------------------------------------------
 # Whole-IP zap, tests and sign-off
