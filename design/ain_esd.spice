@@ -17,39 +17,53 @@ x_secondary PAD CORE gate trig VSS  pad_secondary
 * ring (steer_nwell), the substrate with its P+ ring (steer_pwell), and the
 * channel sources of MPS and MNL. Each resistor below is one unit's
 * resistance over the unit count (60 PMOS, 24 NMOS units), since the units
-* are identical and in parallel. The junction term is the kit's high-current
-* ESD diodes' slope over the unit's drain perimeter (486 ohm um for
-* diodevdd, 339 ohm um for diodevss, make kit-diode); no capacitance-only
-* extraction sees it. The rest are maximum values of the SG13G2 Process
-* Specification (Contact & Via Resistances, and Resistances, Line Width
-* Deltas, Temperature Coefficients). The benches read the junction and
-* channel currents from these four resistors.
+* are identical and in parallel, so metal that all units share counts the
+* unit count times. The junction term is the kit's high-current ESD diodes'
+* slope over the unit's drain perimeter (486 ohm um for diodevdd, 339 ohm um
+* for diodevss, make kit-diode); no capacitance-only extraction sees it. The
+* rest is counted from layout/pad_steer.tcl with the maximum values of the
+* SG13G2 Process Specification (Contact & Via Resistances, and Resistances,
+* Line Width Deltas, Temperature Coefficients): 22 ohm per contact, 20 ohm
+* per via, 0.135 and 0.103 ohm/sq for Metal1 and Metal2 to Metal5. The
+* level above lands on the PAD plate along the top edge, on the NWELL and
+* PWELL straps along the top and bottom edges and on the port straps along
+* their length (design note "Steering cell layout"). The benches read the
+* junction and channel currents from these four resistors.
 *
 * PMOS unit junction (rps), per unit
-*   junction, diffusion and well  486 / 27.0 um    18.00
-*   drain contacts    32 x 22 ohm in parallel       0.69
-*   drain Via1        32 x 20 ohm in parallel       0.63
-*   tap contacts      64 x 22 ohm in parallel       0.34
-*   tap Via1          64 x 20 ohm in parallel       0.31
-*   Metal1 straps      2 x 0.5 sq x 0.135 ohm       0.14
-*   Metal2 fingers     2 x 2 sq x 0.103 ohm         0.41
-*   total                                          20.52
+*   junction, diffusion and well   486 / 27.0 um                  18.00
+*   drain contacts                 70 x 22 ohm in parallel          0.31
+*   drain Via1 to Via4             4 x 56 x 20 ohm in parallel      1.43
+*   PAD plate, Metal4 and Metal5   shared, from the top edge        0.66
+*   tap contacts                   35 x 22 ohm in parallel          0.63
+*   tap Via1                       56 x 20 ohm in parallel          0.36
+*   tap stripes, Metal2 and Metal3 shared by two units, to strap    0.97
+*   NWELL strap                    shared, across to the top edge   0.34
+*   total                                                          22.70
 * NMOS unit junction (rns), per unit
-*   junction, diffusion and well  339 / 59.32 um    5.71
-*   drain contacts    64 x 22 ohm in parallel       0.34
-*   drain Via1        64 x 20 ohm in parallel       0.31
-*   tap contacts     128 x 22 ohm in parallel       0.17
-*   tap Via1         128 x 20 ohm in parallel       0.16
-*   Metal1 straps      2 x 0.5 sq x 0.135 ohm       0.14
-*   Metal2 fingers     2 x 2 sq x 0.103 ohm         0.41
-*   total                                           7.25
-* channels (rpc, rnc), per unit: the same drain contacts, Via1 and metal,
-* and 2 source contacts and 2 Via1: 23 ohm (PMOS) and 22.2 ohm (NMOS)
-* (design note "Steering series resistance").
+*   junction, diffusion and well   339 / 59.32 um                   5.71
+*   drain contacts                 166 x 22 ohm in parallel         0.13
+*   drain Via1 to Via4             4 x 136 x 20 ohm in parallel     0.59
+*   PAD plate, Metal4 and Metal5   shared, from the top edge        0.71
+*   tap contacts                   86 x 22 ohm in parallel          0.26
+*   tap Via1                       142 x 20 ohm in parallel         0.14
+*   tap stripes, Metal2 and Metal3 shared by two units, to strap    0.27
+*   PWELL strap                    shared, across to the bottom     0.17
+*   total                                                           7.98
+* PMOS unit channel (rpc), per unit: the drain path above (2.40), one source
+* contact, Via1 and Via2 (62), the PSOURCE Metal3 line of 30 units fed at
+* one end (107), 24 Via3 per row (25), the 2.4 um Metal4 vertical (167) and
+* 16 Via4 to the PSOURCE strap (75): 439 ohm.
+* NMOS unit channel (rnc), per unit: the drain path above (1.43), one source
+* contact, Via1 and Via2 (62), the NSOURCE Metal3 line of 24 units fed at
+* one end (87), 24 Via3 (20), the 2.4 um Metal4 vertical (37) and 16 Via4 to
+* the NSOURCE strap (30): 238 ohm.
+* The shared lines set the channel terms, which carry about 0.1 % of the
+* discharge (design note "Steering gate window").
 
-rps steer_nwell   VDD {20.5 / 60}
-rpc steer_psource VDD {23 / 60}
-rns steer_pwell   VSS {7.25 / 24}
-rnc steer_nsource VSS {22.2 / 24}
+rps steer_nwell   VDD {22.7 / 60}
+rpc steer_psource VDD {439 / 60}
+rns steer_pwell   VSS {7.98 / 24}
+rnc steer_nsource VSS {238 / 24}
 
 .ends ain_esd

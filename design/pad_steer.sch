@@ -275,9 +275,11 @@ in a positive zap, since the gate window holds follow about 0.6 to 0.8 V
 under PAD. In a negative zap follow stops at MFL and MPP pulls pmos_mid
 under VSS, so MPS and MPP share the rail-to-pad voltage of a powered domain.
 drain stripe 1.26 um by 12.24 um per unit (15.42 um2, 27.0 um), the kit
-diode's stripe width and 1.0 um from the n+ tap ring, so that the kit
-diode's 486 ohm um holds. One row of 32 contacts and 32 Via1, tap ring
-with 32 contacts and 32 Via1 on each long side, pmos_mid strapped.} 80 -480 0 0 0.2 0.2 {layer=8}
+diode's stripe width and 1.0 um from an n+ tap stripe on each long side,
+so that the kit diode's 486 ohm um holds. Drawn with its channel neck
+(15.42 um2, 27.38 um extracted), two columns of 35 contacts and of 28
+Via1 to Via4 up to the PAD plate, tap stripes of 35 contacts and 56 Via1
+shared with the next unit, pmos_mid strapped on Metal1.} 80 -480 0 0 0.2 0.2 {layer=8}
 T {gate window of MPP} -40 -320 0 0 0.3 0.3 {}
 T {RF, rppd 1 um by 114 um, about 30 kOhm, holds follow at PAD in
 operation, so MPP is off. Long, so that MFD can pull follow down.} 80 -270 0 0 0.2 0.2 {layer=8}
@@ -298,9 +300,11 @@ downward path: follow stays within a threshold above a falling PAD.} 2480 -260 0
 T {three-high NMOS units to VSS} -40 -180 0 0 0.3 0.3 {}
 T {MNU, 24 units of 0.15 um by 0.5 um, gate on VDD, drain on PAD.
 drain stripe 1.26 um by 28.4 um per unit (35.78 um2, 59.32 um), the kit
-diode's stripe width and 1.0 um from the p+ tap ring, so that the kit
-diode's 339 ohm um holds. One row of 64 contacts and 64 Via1, tap ring
-with 64 contacts and 64 Via1 on each long side. The perimeter keeps the
+diode's stripe width and 1.0 um from a p+ tap stripe on each long side,
+so that the kit diode's 339 ohm um holds. Drawn with its channel neck
+(35.78 um2, 59.76 um extracted), two columns of 83 contacts and of 68
+Via1 to Via4 up to the PAD plate, tap stripes of 86 contacts and 142
+Via1 shared with the next unit. The perimeter keeps the
 powered negative pad above -1.48 V, where VDD to PAD across the MNU
 oxide passes 2.8 V.} 80 -40 0 0 0.2 0.2 {layer=8}
 T {MNM, 0.15 um by 0.15 um, gate on vdd_slow. It holds nmos_lower

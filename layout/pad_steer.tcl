@@ -225,7 +225,8 @@ for {set r 0} {$r < $pmos_rows} {incr r} {
     rect m1 $x1 [expr {$z + 1.30}] [expr {$spine_vdd + 0.25}]    [expr {$z + 2.00}]
     rect m1 $x1 [expr {$z + 2.24}] [expr {$pmos_last_tap + 0.30}] [expr {$z + 2.56}]
     rect m3 $x1 [expr {$z + 2.10}] [expr {$vertical_source + $width_source}] [expr {$z + 3.40}]
-    vias via3 [expr {$vertical_source + 0.15}] [expr {$z + 2.20}] [expr {$vertical_source + $width_source - 0.15}] [expr {$z + 3.30}]
+    rect m3 $vertical_source [expr {$z + 0.40}] [expr {$vertical_source + $width_source}] [expr {$z + 3.40}]
+    vias via3 [expr {$vertical_source + 0.15}] [expr {$z + 0.50}] [expr {$vertical_source + $width_source - 0.15}] [expr {$z + 3.30}]
     rect m1 [expr {$spine_mid - 0.25}]    [expr {$z + 0.77}] [expr {$spine_mid + 0.25}]    [expr {$z + 1.09}]
     rect via1 [expr {$spine_follow - 0.10}] [expr {$z + 0.35}] [expr {$spine_follow + 0.10}] [expr {$z + 0.55}]
     rect via1 [expr {$spine_mid - 0.10}]    [expr {$z + 0.84}] [expr {$spine_mid + 0.10}]    [expr {$z + 1.04}]
@@ -356,7 +357,6 @@ for {set k 0} {$k <= $nmos_units} {incr k} {
 }
 
 set x1 [expr {$nmos_tap0 - 0.30}]
-set x2 [expr {$nmos_last_tap + 0.30}]
 set last_unit [expr {$nmos_last_tap - $pitch / 2}]
 rect poly $x1 [expr {$nz + 0.25}] [expr {$nmos_last_tap + 1.40}] [expr {$nz + 0.75}]
 rect poly $x1 [expr {$nz + 1.19}] [expr {$nmos_last_tap + 2.40}] [expr {$nz + 1.34}]
@@ -392,11 +392,12 @@ rect m3 [expr {$gx_slow - 0.16}]    [lindex $line_slow 0] $gate_end             
 rect m3 [expr {$gx_vss - 0.16}]     [lindex $line_vss 0]  [expr {$vertical_vss + $width_vss}]     [lindex $line_vss 1]
 rect m3 $x1 [expr {$nz + 1.96}] [expr {$last_unit + 0.30}] [lindex $line_nsrc 1]
 rect m3 $x1 [lindex $line_nsrc 0] [expr {$vertical_nsource + $width_nsource}] [lindex $line_nsrc 1]
+rect m3 [expr {$last_unit + 0.30}] [lindex $line_nsrc 0] [expr {$vertical_nsource + $width_nsource}] [expr {$nz + 5.50}]
 foreach {x width line} [list $vertical_vdd $width_vdd $line_vdd $vertical_vss $width_vss $line_vss] {
     lassign $line ly1 ly2
     vias via3 [expr {$x + $width / 2 - 0.10}] [expr {($ly1 + $ly2) / 2 - 0.10}] [expr {$x + $width / 2 + 0.10}] [expr {($ly1 + $ly2) / 2 + 0.10}]
 }
-vias via3 [expr {$vertical_nsource + 0.15}] [expr {[lindex $line_nsrc 0] + 0.10}] [expr {$vertical_nsource + $width_nsource - 0.15}] [expr {[lindex $line_nsrc 1] - 0.10}]
+vias via3 [expr {$vertical_nsource + 0.15}] [expr {[lindex $line_nsrc 0] + 0.10}] [expr {$vertical_nsource + $width_nsource - 0.15}] [expr {$nz + 5.40}]
 
 # ----------------------------------------------------------------------------
 # NMOS P+ guard ring, N+ ring on VDD and PWELL strap
@@ -573,7 +574,7 @@ foreach {tap0 units y1 y2} [list $nmos_tap0 $nmos_units [expr {$nmos_y0 + 0.60}]
 set straps [list VDD 0.80 2.90 PSOURCE 3.50 5.60 NSOURCE 6.20 8.30 VSS 8.90 11.00]
 rect m4 $vertical_vdd     0.80 [expr {$vertical_vdd + $width_vdd}]     55.31
 rect m4 $vertical_source  3.50 [expr {$vertical_source + $width_source}]  [expr {[lindex $pmos_zones end] + 3.40}]
-rect m4 $vertical_nsource 6.20 [expr {$vertical_nsource + $width_nsource}] [lindex $line_nsrc 1]
+rect m4 $vertical_nsource 6.20 [expr {$vertical_nsource + $width_nsource}] [expr {$nz + 5.50}]
 rect m4 $vertical_vss     8.90 [expr {$vertical_vss + $width_vss}]     [lindex $line_vss 1]
 foreach {name y1 y2} $straps {
     rect m5 0.0 $y1 $cell_x2 $y2

@@ -28,7 +28,7 @@ The contacts, vias and metal are estimated from the maximum values of the SG13G2
 | Metal2 fingers | 2 x 2 sq at 0.103 ohm/sq | 0.41 | 2 x 2 sq at 0.103 ohm/sq | 0.41 |
 | Junction resistor (RPS, RNS) | | 20.5 | | 7.25 |
 
-The channel resistor holds the same drain contacts and Via1, two source contacts and two Via1 (11 and 10 ohm) and the same metal, 23 ohm for the PMOS unit (RPC) and 22.2 ohm for the NMOS unit (RNC). The drain contacts are counted in both resistors, which overstates the junction path by about 0.1 % at most, because the channels carry about 0.1 % of the current at most (design note "Steering gate window").
+The channel resistor holds the same drain contacts and Via1, two source contacts and two Via1 (11 and 10 ohm) and the same metal, 23 ohm for the PMOS unit (RPC) and 22.2 ohm for the NMOS unit (RNC). The drain contacts are counted in both resistors, which overstates the junction path by about 0.1 % at most, because the channels carry about 0.1 % of the current at most (design note "Steering gate window"). These figures were planned before the cell was drawn. The count from the drawn cell, 22.7 and 7.98 ohm for the junction resistors and 439 and 238 ohm for the channel resistors, is in design note "Steering cell layout", and design/ain_esd.spice carries it. The figures of sections 2, 4 and 5 were taken with the planned values.
 
 ## 2 Largest tolerable resistance
 
