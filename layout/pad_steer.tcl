@@ -31,7 +31,7 @@ set nmos_y0      11.90
 set pmos_y0      50.50
 set row_pitch    15.73
 
-# Straps that carry a whole discharge: 3 layers of 11 um
+# Tops of the PWELL strap and of the cell
 set strap        11.0
 set top          94.7
 
@@ -244,8 +244,8 @@ rect m2 [expr {$spine_vdd - 0.25}]    55.00 [expr {$spine_vdd + 0.25}]    [expr 
 # ----------------------------------------------------------------------------
 # Gate window PMOS beside the PMOS units (same n-well)
 # ----------------------------------------------------------------------------
-# MFP and MFQ share one strip from PAD (bottom) to follow (top); MFD is a
-# 2 um strip from VDD (bottom) to follow (top).
+# MFP and MFQ share one strip from PAD (bottom) to follow (top), and MFD is
+# a 2 um strip from VDD (bottom) to follow (top).
 
 set fx 123.00
 set fy 52.00
