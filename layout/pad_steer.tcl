@@ -139,7 +139,9 @@ load pad_steer
 cellname delete (UNNAMED)
 
 # Drain stripe, its neck and its contacts, Metal1 to Metal3 and the vias to
-# the PAD plate. The stripe runs from y0 to z.
+# the PAD plate. The stripe runs from y0 to z. Metal2 and Metal3 are only as
+# wide as the two via columns, to keep their capacitance to the tap stripes
+# down.
 proc drain {diff cont cx y0 z neck_width} {
     global stripe neck
     set half [expr {$stripe / 2}]
@@ -148,8 +150,9 @@ proc drain {diff cont cx y0 z neck_width} {
     foreach dx {-0.28 0.12} {
         contact $cont [expr {$cx + $dx}] [expr {$y0 + 0.15}] [expr {$cx + $dx + 0.16}] [expr {$z - 0.15}]
     }
-    rect {m1 m2 m3} [expr {$cx - 0.53}] [expr {$y0 + 0.10}] [expr {$cx + 0.53}] [expr {$z - 0.10}]
-    foreach dx {-0.25 0.25} {
+    rect m1 [expr {$cx - 0.53}] [expr {$y0 + 0.10}] [expr {$cx + 0.53}] [expr {$z - 0.10}]
+    rect {m2 m3} [expr {$cx - 0.365}] [expr {$y0 + 0.24}] [expr {$cx + 0.365}] [expr {$z - 0.24}]
+    foreach dx {-0.205 0.205} {
         via_column {via1 via2 via3 via4} [expr {$cx + $dx}] [expr {$y0 + 0.30}] [expr {$z - 0.30}]
     }
 }

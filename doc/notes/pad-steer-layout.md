@@ -57,7 +57,7 @@ Every cross-section that carries a whole discharge holds at least 33 um of metal
 | NWELL | strap, Metal1 10.5 um, Metal2 and Metal3 12.3 um | 35.1 um | 1159 Via1 and 1159 Via2 |
 | PWELL | strap, Metal1 10.4 um, Metal2 and Metal3 12.2 um | 34.8 um | 1179 Via1 and 1179 Via2 |
 
-A drain stripe carries Metal1 to Metal3 1.06 um wide with two columns of Via1 to Via4 up to the plate. A tap stripe carries Metal1 0.7 um wide with two columns of Via1 and Via2, and Metal2 and Metal3 1.9 um wide to its strap. Within the PMOS channel stacks the tap stripes run on Metal2 alone, which leaves Metal3 free for the PSOURCE line of each row. The PAD plate has 1 um slots over every sixth tap stripe, since the kit's deck asks for slits in metal wider than 30 um.
+A drain stripe carries Metal1 1.06 um wide and Metal2 and Metal3 0.73 um wide, as wide as its two columns of Via1 to Via4 up to the plate. A tap stripe carries Metal1 0.7 um wide with two columns of Via1 and Via2, and Metal2 and Metal3 1.9 um wide to its strap. Within the PMOS channel stacks the tap stripes run on Metal2 alone, which leaves Metal3 free for the PSOURCE line of each row. The PAD plate has 1 um slots over every sixth tap stripe, since the kit's deck asks for slits in metal wider than 30 um.
 
 ## 5 Series resistance
 
@@ -84,7 +84,7 @@ The channel resistors are set by the shared PSOURCE and NSOURCE wiring (for the 
 
 ## 6 Pad capacitance
 
-Magic's extraction puts 1.28 pF of wiring capacitance on PAD beside the junctions of the devices, 0.66 pF to NWELL and 0.53 pF to PWELL, most of it between the drain stripes' Metal1 to Metal3 and the tap stripes beside them. A trial with PAD strips over the drains in place of the plate gave 1.16 pF, but added 0.9 and 0.5 ohm per PMOS and NMOS unit, and was dropped. The added pad capacitance of the extracted cell was not measured (make pad-cap runs on the schematic).
+Magic's extraction puts 1.11 pF of wiring capacitance on PAD beside the junctions of the devices, 0.57 pF to NWELL and 0.45 pF to PWELL, most of it between the drain stripes' metal and the tap stripes beside them (`signoff extract signoff/pad_cells.toml pad_steer`, extracted). With the drains' Metal2 and Metal3 as wide as their Metal1 (1.06 um) it was 1.28 pF. A trial with PAD strips over the drains in place of the plate took those 1.28 pF to 1.16 pF, but added about 0.9 and 0.5 ohm per PMOS and NMOS unit, and was dropped. The added pad capacitance of the whole extracted cell was not measured (make pad-cap runs on the schematic pad).
 
 ## 7 DRC and LVS
 
