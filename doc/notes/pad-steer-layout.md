@@ -2,7 +2,7 @@
 
 ## 1 Floorplan
 
-pad_steer is drawn by layout/pad_steer.tcl (`make build/gds/pad_steer.gds`) in raw geometry, with the kit's generators for RF, RVS and CVS. Two rows of 30 PMOS units sit in one n-well in the upper half, one row of 24 NMOS units in the lower half, and the gate window beside them on the right (doc/plots/pad_steer_layout.png). Every drain is a vertical stripe of the kit diode's width, 1.26 um, with an n+ or p+ tap stripe 1.0 um from each long side and the unit's channel stack at the upper end of the stripe. Neighbouring units share their tap stripes, so the unit pitch is 3.76 um (1.26 + 2 x 1.0 + 0.5 um tap).
+pad_steer is drawn by layout/pad_steer.tcl (`make build/gds/pad_steer.gds`) in raw geometry, with the kit's generators for RF, RVS and CVS. Two rows of 30 PMOS units sit in one n-well in the upper half, one row of 24 NMOS units in the lower half, and the gate window beside them on the right (doc/plots/pad_steer_layout.png). Every drain is a vertical stripe of the kit diode's width, 1.26 um, with an n+ or p+ tap stripe 1.0 um from each long side (the kit's diodevdd and diodevss cells draw 0.99 and 1.02 um) and the unit's channel stack at the upper end of the stripe. Neighbouring units share their tap stripes, so the unit pitch is 3.76 um (1.26 + 2 x 1.0 + 0.5 um tap).
 
 The cell is 132.6 um wide and 95.9 um high (12,719 um2, the area figure of signoff's LVS). The width is set by the 30 PMOS units of a row (112.8 um of pitch), the Metal2 spines and the gate window PMOS at the row ends (about 10 um), the four Metal4 verticals to the port straps (8.6 um) and the rings. The height is set by the two PMOS rows (2 x 15.73 um), the NMOS row (28.37 um stripe and its 2.3 um stack), the rings between the arrays (about 7 um) and the NWELL and PWELL straps, whose height of about 12.3 um on three layers the 33 um cross-section sets (section 4).
 
@@ -18,7 +18,7 @@ The ports and their places are listed below. The level above lands on PAD and NW
 | PSOURCE | Metal5 | strap along the bottom, y 3.5 to 5.6 um |
 | NSOURCE | Metal5 | strap along the bottom, y 6.2 to 8.3 um |
 
-The gate window PMOS (MFP and MFQ on one strip, MFD) sit in the PMOS n-well right of the spines. MFN, the MFU, MFM and MFL stack on one strip, RF as six rppd segments of 1 um by 19 um in series, and RVS sit on the substrate right of the NMOS row, with CVS above RF on Metal5 and TopMetal1. The gates and the middle nets of the window reach the NMOS row's gate lines on Metal2 stubs and Metal3 lines.
+The gate window PMOS (MFP and MFQ on one strip, MFD) sit in the PMOS n-well right of the spines. MFN, the MFU, MFM and MFL stack on one strip, RF as six rppd segments of 1 um by 19 um in series, and RVS sit on the substrate right of the NMOS row, with CVS above RF on Metal5 and TopMetal1. The gates of MFU, MFM and MFL reach the Metal3 lines of VDD, vdd_slow and VSS that leave the NMOS row's gate contacts, on Metal2 stubs.
 
 ## 2 Units
 
@@ -31,7 +31,7 @@ The stripes are shortened by the neck's area, so that the drawn drain keeps the 
 | PMOS (MPP) | 15.42 um2, 27.0 um | 1.26 um by 12.18 um, 0.30 um by 0.25 um | 15.42 um2, 27.38 um |
 | NMOS (MNU) | 35.78 um2, 59.32 um | 1.26 um by 28.37 um, 0.15 um by 0.25 um | 35.78 um2, 59.76 um |
 
-Magic's netlist holds 60 lines each of MPP and MPS and 24 each of MNU, MNM and MNL, every line of a device with the same sizes, junctions and nets, so they merge into the schematic's m instances. The slices of the schematic (MPJ, MNJ) are not drawn, since the project's post-extraction step adds them. The timing of an extracted hbm_pad run was not measured here.
+Magic's netlist holds 60 lines each of MPP and MPS and 24 each of MNU, MNM and MNL, every line of a device with the same sizes, junctions and nets, so they merge into the schematic's m instances. The slices of the schematic (MPJ, MNJ) are not drawn, since the post-extraction step planned in the ain_esd architecture (section 8) adds them, and signoff's LVS drops them as shorted dummies. The timing of an extracted hbm_pad run was not measured here.
 
 ## 3 Rings
 
@@ -92,7 +92,7 @@ The cell has no DRC violation in the kit's KLayout deck and matches the schemati
 
 | Check | Seen | Cause | Fix |
 |---|---|---|---|
-| LVS | cap_cmim top plate on a net of its own | a TopVia1 area of 0.42 um gives Magic no cut | 1.0 um TopVia1 area with its Metal5 and TopMetal1 enclosures |
+| LVS | cap_cmim top plate on a net of its own, apart from vdd_slow | the stack's TopVia1, drawn as a single 0.42 um area, did not join TopMetal1 to Metal5 | 1.0 um TopVia1 area with its Metal5 and TopMetal1 enclosures |
 | Cnt.f | MFN's PAD contact 0.07 um from the gate | contact placed for the other side's spacing | contact moved to 0.11 um |
 | M1.d, M2.d, M3.d | lone via pads under minimum area | 0.32 um square pads | pads of a lone cut stretched along one axis |
 | M3.b | stretched pads 0.145 um from the next Metal3 line | pads stretched across the lines | stretch axis chosen per stack |
