@@ -33,7 +33,7 @@ x_secondary PAD CORE gate trig VSS  pad_secondary
 * PMOS unit junction (rps), per unit
 *   junction, diffusion and well   486 / 27.0 um                  18.00
 *   drain contacts                 70 x 22 ohm in parallel          0.31
-*   drain Via1 to Via4             4 x 56 x 20 ohm in parallel      1.43
+*   drain Via1 to Via4             4 levels of 56 x 20 ohm          1.43
 *   PAD plate, Metal4 and Metal5   shared, from the top edge        0.66
 *   tap contacts                   35 x 22 ohm in parallel          0.63
 *   tap Via1                       56 x 20 ohm in parallel          0.36
@@ -43,7 +43,7 @@ x_secondary PAD CORE gate trig VSS  pad_secondary
 * NMOS unit junction (rns), per unit
 *   junction, diffusion and well   339 / 59.32 um                   5.71
 *   drain contacts                 166 x 22 ohm in parallel         0.13
-*   drain Via1 to Via4             4 x 136 x 20 ohm in parallel     0.59
+*   drain Via1 to Via4             4 levels of 136 x 20 ohm         0.59
 *   PAD plate, Metal4 and Metal5   shared, from the top edge        0.71
 *   tap contacts                   86 x 22 ohm in parallel          0.26
 *   tap Via1                       142 x 20 ohm in parallel         0.14
