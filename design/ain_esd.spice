@@ -31,7 +31,7 @@ x_secondary PAD CORE gate trig VSS  pad_secondary
 * junction and channel currents from these four resistors.
 *
 * PMOS unit junction (rps), per unit
-*   junction, diffusion and well   486 / 27.0 um                  18.00
+*   junction, diffusion and well   486 / 27.0 um                   18.00
 *   drain contacts                 70 x 22 ohm in parallel          0.31
 *   drain Via1 to Via4             4 levels of 56 x 20 ohm          1.43
 *   PAD plate, Metal4 and Metal5   shared, from the top edge        0.66
