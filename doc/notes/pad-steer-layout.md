@@ -100,4 +100,4 @@ The cell has no DRC violation in the kit's KLayout deck and matches the schemati
 | LU.d, LU.d1 | ring sides with no contact for more than 6 um | sides left bare under the straps | sides contacted in slots of the straps' Metal1 |
 | Slt.c.M4, Slt.c.M5 | PAD plate wider than 30 um | the deck asks for slits | 1 um slots over every sixth tap stripe |
 
-A first drawing ran PSOURCE and NSOURCE on the 0.24 um Metal1 lines of the channel stacks, about 600 ohm per unit by the same count, and had its straps landed at one end of the cell, about 9 ohm more per PMOS unit. The Metal3 source lines and the straps landed along the cell edges replaced them.
+A first drawing ran PSOURCE and NSOURCE on the 0.24 and 0.16 um Metal1 lines of the channel stacks, about 600 ohm per unit by the same count, and had its straps landed at one end of the cell, about 9 ohm more per PMOS unit. The Metal3 source lines and the straps landed along the cell edges replaced them.
