@@ -13,7 +13,7 @@ XSCHEMRC     = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC      = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 NETLIST      = build/netlist
 
-.PHONY: netlist layout extracted plots bus-check pad-views sweep kit-diode crossings header-sweep supply-step bound stress curves tlp pad-cap zap test signoff check clean
+.PHONY: netlist layout extracted plots bus-check pad-rc pad-views sweep kit-diode crossings header-sweep supply-step bound stress curves tlp pad-cap zap test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -105,6 +105,13 @@ BUS_CELL ?= clamp_bigfet
 bus-check: build/gds/$(BUS_CELL).gds $(NETLIST)/$(BUS_CELL).spice
 	signoff extract layout/bus_rc.toml $(BUS_CELL) --to build/rc
 	python3 layout/bus_resistance.py build/rc/$(BUS_CELL).spice VDD VSS
+
+# The steering units' wiring per unit, pad side and tap side, against the
+# estimate that design/ain_esd.spice carries.
+pad-rc: build/gds/pad_steer.gds $(NETLIST)/pad_steer.spice
+	signoff extract layout/bus_rc.toml pad_steer --to build/rc
+	python3 layout/pad_resistance.py $(NETLIST)/pad_steer.spice build/rc/pad_steer.spice \
+	  --source PSOURCE --source NSOURCE --output doc/pad_rc.csv
 
 # ----------------------------------------------------------------------------
 # Layout plots

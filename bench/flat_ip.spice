@@ -17,10 +17,10 @@ x_bigfet    vdd_clamp vss_clamp gate      clamp_bigfet
 
 * pad cell, with the steering units' series resistance of ain_esd.spice
 x_steer     pad vdd 0 steer_nwell steer_pwell steer_psource steer_nsource pad_steer
-rps         steer_nwell   vdd {22.7 / 60}
-rpc         steer_psource vdd {439 / 60}
-rns         steer_pwell   0   {7.98 / 24}
-rnc         steer_nsource 0   {238 / 24}
+rps         steer_nwell   vdd {23.72 / 60}
+rpc         steer_psource vdd {624 / 60}
+rns         steer_pwell   0   {8.42 / 24}
+rnc         steer_nsource 0   {290 / 24}
 x_secondary pad core gate trig 0          pad_secondary
 
 .include loads.spice

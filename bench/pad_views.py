@@ -7,15 +7,15 @@
 Runs hbm_pad and hbm_pad_powered at tt and ss_hot, +2 and -2 kV, 2 ns,
 with the pad cells from their schematics and from their layouts (the
 drawn core extracted in both), and records each pad and steering figure
-of both views with their difference. Each run's deck is then simulated
-once more on its own, so the record also holds its ngspice wall time.
+of both views with their difference. Every case is one signoff sim call
+on one thread, and its wall time, netlisting and extraction included, is
+recorded beside the figures.
 """
 
 import argparse
 import concurrent.futures
 import csv
 import pathlib
-import subprocess
 import sys
 import time
 
@@ -30,9 +30,10 @@ FIGURES = ["pad_peak", "gate_peak", "steer_oxide", "steer_nmos_vds", "steer_pmos
 
 # The powered zaps start from the pad idling at VDD behind a 1 ohm header,
 # where the powered steering rows bind.
+ZAPS    = [2000, -2000]
 BENCHES = {
-    "hbm_pad":         ["--at", "zap=2000,-2000", "--at", "rise=2"],
-    "hbm_pad_powered": ["--at", "zap=2000,-2000", "--at", "rise=2", "--at", "header=1", "--at", "idle=1"],
+    "hbm_pad":         ["--at", "rise=2"],
+    "hbm_pad_powered": ["--at", "rise=2", "--at", "header=1", "--at", "idle=1"],
 }
 
 # Emptying the pad cells' layout keys leaves their schematics in the runs.
@@ -46,46 +47,37 @@ class ViewError(Exception):
     pass
 
 
-def timed(folder):
-    """Wall time in s of the folder's deck, run again alone."""
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise ViewError(f"{folder} holds no run.sp")
+def one(view, bench, corner, zap):
+    out = RUNS / view / bench / f"{corner}_{zap}"
     start = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    cases = signoff_runs.simulate(CONFIG, bench, corner, ["--at", f"zap={zap}", *BENCHES[bench], *VIEWS[view]], out)
     elapsed = time.monotonic() - start
-    if done.returncode != 0:
-        raise ViewError(f"{deck} failed when run again:\n{done.stdout[-1500:]}")
-    return elapsed
-
-
-def one(view, bench, corner):
-    out = RUNS / view / bench
-    cases = signoff_runs.simulate(CONFIG, bench, corner, [*BENCHES[bench], *VIEWS[view]], out)
-    seconds = {case: timed(out / "spec" / bench / f"{corner}_{case}") for case in cases}
-    return view, bench, corner, cases, seconds
+    if len(cases) != 1:
+        raise ViewError(f"{bench} at {corner}, zap {zap}: {len(cases)} cases ran, expected 1")
+    case, figures = next(iter(cases.items()))
+    return view, bench, corner, case, figures, elapsed
 
 
 def compare(results):
     """Rows of the record, and the largest difference of each figure."""
-    by_key = {(view, bench, corner): (cases, seconds) for view, bench, corner, cases, seconds in results}
+    runs = {}
+    for view, bench, corner, case, figures, elapsed in results:
+        runs[(view, bench, corner, case)] = (figures, elapsed)
     rows, worst = [], {}
-    for bench in BENCHES:
-        for corner in CORNERS:
-            schematic, schematic_s = by_key[("schematic", bench, corner)]
-            extracted, extracted_s = by_key[("extracted", bench, corner)]
-            if sorted(schematic) != sorted(extracted):
-                raise ViewError(f"{bench} at {corner}: the views ran different cases")
-            for case in sorted(schematic):
-                for figure in FIGURES:
-                    if figure not in schematic[case] or figure not in extracted[case]:
-                        raise ViewError(f"{bench} {corner} {case}: {figure} not printed in both views")
-                    before, after = schematic[case][figure], extracted[case][figure]
-                    rows.append([bench, corner, case, figure, f"{before:.4g}", f"{after:.4g}", f"{after - before:+.4g}"])
-                    if abs(after - before) > abs(worst.get(figure, 0.0)):
-                        worst[figure] = after - before
-                rows.append([bench, corner, case, "run_s", f"{schematic_s[case]:.1f}", f"{extracted_s[case]:.1f}",
-                             f"{extracted_s[case] - schematic_s[case]:+.1f}"])
+    for bench, corner, case in sorted({key[1:] for key in runs}):
+        if ("schematic", bench, corner, case) not in runs or ("extracted", bench, corner, case) not in runs:
+            raise ViewError(f"{bench} {corner} {case} ran in one view only")
+        schematic, schematic_s = runs[("schematic", bench, corner, case)]
+        extracted, extracted_s = runs[("extracted", bench, corner, case)]
+        for figure in FIGURES:
+            if figure not in schematic or figure not in extracted:
+                raise ViewError(f"{bench} {corner} {case}: {figure} not printed in both views")
+            before, after = schematic[figure], extracted[figure]
+            rows.append([bench, corner, case, figure, f"{before:.4g}", f"{after:.4g}", f"{after - before:+.4g}"])
+            if abs(after - before) >= abs(worst.get(figure, 0.0)):
+                worst[figure] = after - before
+        rows.append([bench, corner, case, "run_s", f"{schematic_s:.1f}", f"{extracted_s:.1f}",
+                     f"{extracted_s - schematic_s:+.1f}"])
     return rows, worst
 
 
@@ -95,7 +87,7 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args(argv)
 
-    tasks = [(view, bench, corner) for view in VIEWS for bench in BENCHES for corner in CORNERS]
+    tasks = [(view, bench, corner, zap) for view in VIEWS for bench in BENCHES for corner in CORNERS for zap in ZAPS]
     try:
         with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
             results = list(pool.map(lambda task: one(*task), tasks))
@@ -107,7 +99,7 @@ def main(argv):
     with open(options.output, "w", newline="") as handle:
         handle.write("# generated by bench/pad_views.py (make pad-views), do not edit\n")
         handle.write("# pad cells from their schematics and from their layouts, core extracted in both; "
-                     "run_s is the ngspice wall time of the deck run alone\n")
+                     "run_s is the wall time of the case's signoff sim call on one thread\n")
         writer = csv.writer(handle)
         writer.writerow(["bench", "corner", "case", "figure", "schematic", "extracted", "difference"])
         writer.writerows(rows)

@@ -24,14 +24,18 @@ def on_net(node, net):
     return node == net or node.startswith(net + "__")
 
 
-def deck(lines, net):
-    resistors = [line for line in lines
-                 if line[:1] in "Rr" and all(on_net(node, net) for node in line.split()[1:3])]
+def source_drain_terminals(lines, net):
     terminals = []
     for line in lines:
         if line[:1] in "Xx":
             fields = line.split()
             terminals += [node for node in (fields[1], fields[3]) if on_net(node, net)]
+    return terminals
+
+
+def deck(lines, net, terminals):
+    resistors = [line for line in lines
+                 if line[:1] in "Rr" and all(on_net(node, net) for node in line.split()[1:3])]
     if not resistors or not terminals:
         raise ValueError(f"no resistors or no device terminals on {net}; is the netlist an rc extraction?")
 
@@ -45,9 +49,12 @@ def deck(lines, net):
     return "\n".join(text) + "\n", collections.Counter(terminals)
 
 
-def resistance(lines, net, folder):
-    text, terminals = deck(lines, net)
-    path = Path(folder) / f"{net}.sp"
+def resistance(lines, net, folder, terminals=None):
+    """Mean, lowest and highest terminal voltage at 1 A, by default over every source and drain on net."""
+    if terminals is None:
+        terminals = source_drain_terminals(lines, net)
+    text, terminals = deck(lines, net, terminals)
+    path = Path(folder) / f"{net}_{abs(hash(tuple(terminals)))}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
     voltages = {}
