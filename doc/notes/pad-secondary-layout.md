@@ -33,7 +33,7 @@ The ports lie on the cell's edge, and the probed nets SG and TSLOW carry labels.
 
 ## 2 Size
 
-The drawn ring is 23.6 um wide and 24.2 um tall. Its pSD reaches 0.03 um further, so signoff reports 23.66 um by 24.26 um, 573.99 um2. The height is the 18.86 um of a segment with its heads, a 2 um channel below it for GATE and SG, a 2 um channel above it for TRIG, TSLOW and the PAD stack, and the ring. The width is the 14 segments (11.7 um between the outer poly edges), 1.55 um to RISO, RISO's 2 um, the CORE and SG tracks, and the column, whose width is set by MDET's 2.52 um n-well and its 1.14 um to the ring. The column leaves room above MDET. A lower cell would need shorter segments and so more joints, which the design note on the extracted operating point weighs against.
+The drawn ring is 23.6 um wide and 24.2 um tall. Its pSD reaches 0.03 um further, so signoff reports 23.66 um by 24.26 um, 573.99 um2. The height is the 18.86 um of a segment with its heads, a 2 um channel below it for GATE and SG, a 2 um channel above it for TRIG, TSLOW and the PAD stack, and the ring. The width is the 14 segments (11.7 um between the outer poly edges), 1.55 um to RISO, RISO's 2 um, the CORE and SG tracks, and the column, whose width is set by MDET's 2.52 um n-well and its 1.14 um to the ring. The column leaves room above MDET. A lower cell would need shorter segments and so more joints, which the design note on the operating point of the extracted secondary cell weighs against.
 
 ## 3 Ring and substrate taps
 
@@ -81,7 +81,7 @@ hbm_pad_powered at the cases that bind the secondary's rows (`signoff sim CONFIG
 | ff_cold, -2 kV, rise 2 ns, open, idle VDD | schematic | 1.3007 V | 2.149 V | -0.855 V |
 | same | extracted | 1.3007 V | 2.143 V | -0.863 V |
 
-The top-of-supply rows were run on both views at tt, ss_cold and ss_hot, vdd 1.32 V, +2 kV, both edges, every header and the pad idling at VDD and at VSS (36 runs each, `--at vdd=1.32 --at zap=2000 --at rise=2,10 --at header=0,10,1 --at idle=1,-1`). In six extracted runs (ss_cold, pad idling at VDD) the operating point failed and the pad started near VSS, which the design note on the extracted operating point describes. Those runs are left out of the figures below. In the other 30, gate_peak moved by -0.128 to +0.101 V against the schematic cell, and the worst of each corner is listed below.
+The top-of-supply rows were run on both views at tt, ss_cold and ss_hot, vdd 1.32 V, +2 kV, both edges, every header and the pad idling at VDD and at VSS (36 runs each, `--at vdd=1.32 --at zap=2000 --at rise=2,10 --at header=0,10,1 --at idle=1,-1`). In six extracted runs (ss_cold, pad idling at VDD) the operating point failed and the pad started near VSS, which the design note on the operating point of the extracted secondary cell describes. Those runs are left out of the figures below. In the other 30, gate_peak moved by -0.128 to +0.101 V against the schematic cell, and the worst of each corner is listed below.
 
 | Corner | Schematic cell | Where | Extracted cell | Where |
 |---|---|---|---|---|
