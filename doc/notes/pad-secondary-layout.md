@@ -89,4 +89,6 @@ The top-of-supply rows were run on both views at tt, ss_cold and ss_hot, vdd 1.3
 | ss_cold | 1.9516 V | open, idle VSS, 10 ns | 1.8718 V | open, idle VSS, 2 ns |
 | ss_hot | 1.9260 V | 1 ohm, idle VDD, 10 ns | 1.9373 V | 1 ohm, idle VDD, 10 ns |
 
+With a valid start (the design note on the operating point of the extracted secondary cell) the six ss_cold cases reach 1.9699 V with the drawn cell (open header, 10 ns) against 1.9124 V with the schematic cell, 30 mV under the 2.0 V of powered_secondary_vds_high. That is the drawn cell's worst figure on the top-of-supply rows.
+
 secondary_oxide peaked at 1.7271 V (schematic) and 1.7223 V (extracted), both at ss_hot with the header open, the pad idling at VSS and the 2 ns edge. The other locked corners and rows were not run with the extracted cell.
