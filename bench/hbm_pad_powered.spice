@@ -22,6 +22,11 @@ r_header supply vdd {header > 0 ? header : 1e12}
 v_electrode electrode 0 {idle > 0.5 ? vdd : 0}
 r_electrode pad electrode {abs(idle) > 0.5 ? 1e6 : 1e15}
 
+* start levels for bench/start_check.spice
+.csparam supply_level={vdd}
+.csparam idle_held={abs(idle) > 0.5 ? 1 : 0}
+.csparam idle_level={idle > 0.5 ? vdd : 0}
+
 * tester and device
 * The step comes at 100 ns, after the settled operating point. The post line
 * of the configuration takes the idle current from the time before it.
@@ -42,6 +47,7 @@ meas tran gate_peak max core_magnitude
 meas tran pad_peak  max pad_magnitude
 meas tran vdd_peak  max v(vdd)
 meas tran pad_idle  find v(pad) at=99n
+.include $ROOT/bench/start_check.spice
 
 * supply current for the charge, secondary gate for the hold
 let i_supply = -v_supply#branch

@@ -20,10 +20,16 @@ r_header supply vdd {header > 0 ? header : 1e12}
 x_zap   vdd 0 hbm_step zap={zap} rise={rise} start=100n
 x_dut   pad core vdd 0 ain_esd
 
+* start levels for bench/start_check.spice
+.csparam supply_level={vdd}
+.csparam idle_held=0
+.csparam idle_level=0
+
 .control
 save v(vdd) v(x_dut.gate)
 tran 0.1n 2.1u
 meas tran vdd_peak max v(vdd)
+.include $ROOT/bench/start_check.spice
 wrdata hbm_vdd_powered.txt v(vdd) v(x_dut.gate)
 .endc
 
