@@ -20,7 +20,7 @@ x_steer     pad vdd 0 steer_nwell steer_pwell steer_psource steer_nsource pad_st
 rps         steer_nwell   vdd {23.72 / 60}
 rpc         steer_psource vdd {624 / 60}
 rns         steer_pwell   0   {8.42 / 24}
-rnc         steer_nsource 0   {290 / 24}
+rnc         steer_nsource 0   {306 / 24}
 x_secondary pad core gate trig 0          pad_secondary
 
 .include loads.spice

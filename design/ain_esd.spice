@@ -55,26 +55,27 @@ x_secondary PAD CORE gate trig VSS  pad_secondary
 * one end (107), 24 Via3 per row (25), the 2.4 um Metal4 vertical (167) and
 * 16 Via4 to the PSOURCE strap (75): 439 ohm.
 * NMOS unit channel (rnc), per unit: the drain path above (1.43), one source
-* contact, Via1 and Via2 (62), the NSOURCE Metal3 line of 24 units fed at
-* one end (87), 24 Via3 (20), the 2.4 um Metal4 vertical (37) and 16 Via4 to
-* the NSOURCE strap (30): 238 ohm.
+* contact, Via1 and Via2 (62), a Metal2 riser over the guard ring (1), the
+* 1.45 um NSOURCE Metal3 line of 24 units fed at one end (92), 24 Via3
+* (20), the 2.4 um Metal4 vertical (37) and 16 Via4 to the NSOURCE strap
+* (30): 243 ohm.
 * The shared lines set the channel terms, which carry about 0.1 % of the
 * discharge (design note "Steering gate window").
 *
 * An rc extraction of the drawn cell (make pad-rc, doc/pad_rc.csv) reads the
 * pad side at 3.42 ohm per PMOS unit and 1.87 ohm per NMOS unit, against the
 * 2.40 and 1.43 ohm counted above, and the channel source lines at 621 and
-* 288 ohm, against 437 and 237 ohm. The larger figures are carried. Magic
+* 304 ohm, against 437 and 242 ohm. The larger figures are carried. Magic
 * lumps the n-well into one node and treats the substrate as a resistive
 * sheet, so its tap side is no wiring figure, and the count stands there.
 *   rps  18.00 + 3.42 + 2.30        23.72
 *   rns   5.71 + 1.87 + 0.84         8.42
 *   rpc   3.42 + 621                624
-*   rnc   1.87 + 288                290
+*   rnc   1.87 + 304                306
 
 rps steer_nwell   VDD {23.72 / 60}
 rpc steer_psource VDD {624 / 60}
 rns steer_pwell   VSS {8.42 / 24}
-rnc steer_nsource VSS {290 / 24}
+rnc steer_nsource VSS {306 / 24}
 
 .ends ain_esd

@@ -174,9 +174,9 @@ proc tap_stripe {diff cont tx y0 z} {
 # PMOS units
 # ----------------------------------------------------------------------------
 # Stack above each stripe top z: neck, MPP (0.4), pmos_mid, MPS (1.0),
-# PSOURCE. Metal1 lines run along the row: follow on MPP's gate, pmos_mid and
-# VDD on MPS's gate, with gate contacts between the units. PSOURCE runs on a
-# Metal3 line over the stack, where the tap stripes drop to Metal2 alone.
+# PSOURCE. Metal1 lines run along the row, follow on MPP's gate and VDD on
+# MPS's gate, with gate contacts between the units. pmos_mid and PSOURCE run
+# on Metal3 lines over the stack, where the tap stripes drop to Metal2 alone.
 
 set pmos_last_tap [expr {$pmos_tap0 + $pmos_units * $pitch}]
 set spine_follow  [expr {$pmos_last_tap + 1.75}]
@@ -205,6 +205,7 @@ for {set r 0} {$r < $pmos_rows} {incr r} {
         rect pdiff [expr {$cx - 0.15}] [expr {$z + $neck}] [expr {$cx + 0.15}] [expr {$z + 2.55}]
         contact pdc [expr {$cx - 0.08}] [expr {$z + 0.82}] [expr {$cx + 0.08}] [expr {$z + 0.98}]
         contact pdc [expr {$cx - 0.08}] [expr {$z + 2.28}] [expr {$cx + 0.08}] [expr {$z + 2.44}]
+        vias {via1 via2} [expr {$cx - 0.10}] [expr {$z + 0.84}] [expr {$cx + 0.10}] [expr {$z + 1.04}] 0.48 x
         vias {via1 via2} [expr {$cx - 0.10}] [expr {$z + 2.30}] [expr {$cx + 0.10}] [expr {$z + 2.50}] 0.48 x
     }
     for {set k 0} {$k <= $pmos_units} {incr k} {
@@ -222,17 +223,17 @@ for {set r 0} {$r < $pmos_rows} {incr r} {
     rect poly $x1 [expr {$z + 0.25}] $x2 [expr {$z + 0.65}]
     rect poly $x1 [expr {$z + 1.15}] $x2 [expr {$z + 2.15}]
 
-    # Metal1 lines to the spines
+    # Lines to the spines, pmos_mid on Metal3 clear of the gate straps
+    set first_x [expr {$pmos_tap0 + $pitch / 2}]
     rect m1 $x1 [expr {$z + 0.30}] [expr {$spine_follow + 0.25}] [expr {$z + 0.58}]
-    rect m1 $x1 [expr {$z + 0.77}] [expr {$spine_mid + 0.25}]    [expr {$z + 1.03}]
+    rect m3 [expr {$first_x - 0.25}] [expr {$z + 0.84}] [expr {$spine_mid + 0.16}] [expr {$z + 1.04}]
     rect m1 $x1 [expr {$z + 1.30}] [expr {$spine_vdd + 0.25}]    [expr {$z + 2.00}]
     rect m1 $x1 [expr {$z + 2.24}] [expr {$pmos_last_tap + 0.30}] [expr {$z + 2.56}]
     rect m3 $x1 [expr {$z + 2.10}] [expr {$vertical_source + $width_source}] [expr {$z + 3.40}]
     rect m3 $vertical_source [expr {$z + 0.40}] [expr {$vertical_source + $width_source}] [expr {$z + 3.40}]
     vias via3 [expr {$vertical_source + 0.15}] [expr {$z + 0.50}] [expr {$vertical_source + $width_source - 0.15}] [expr {$z + 3.30}]
-    rect m1 [expr {$spine_mid - 0.25}]    [expr {$z + 0.77}] [expr {$spine_mid + 0.25}]    [expr {$z + 1.09}]
     rect via1 [expr {$spine_follow - 0.10}] [expr {$z + 0.35}] [expr {$spine_follow + 0.10}] [expr {$z + 0.55}]
-    rect via1 [expr {$spine_mid - 0.10}]    [expr {$z + 0.84}] [expr {$spine_mid + 0.10}]    [expr {$z + 1.04}]
+    vias via2 [expr {$spine_mid - 0.10}]    [expr {$z + 0.84}] [expr {$spine_mid + 0.10}]    [expr {$z + 1.04}]
     rect via1 [expr {$spine_vdd - 0.10}]    [expr {$z + 1.40}] [expr {$spine_vdd + 0.10}]    [expr {$z + 1.90}]
 }
 
@@ -351,7 +352,12 @@ for {set i 0} {$i < $nmos_units} {incr i} {
         rect ndiff [expr {$cx - 0.15}] [expr {$nz + $pad_y1}] [expr {$cx + 0.15}] [expr {$nz + $pad_y2}]
         contact ndc [expr {$cx - 0.08}] [expr {$nz + $contact_y}] [expr {$cx + 0.08}] [expr {$nz + $contact_y + 0.16}]
     }
-    vias {via1 via2} [expr {$cx - 0.10}] [expr {$nz + 2.08}] [expr {$cx + 0.10}] [expr {$nz + 2.28}] 0.48 x
+    vias via1 [expr {$cx - 0.10}] [expr {$nz + 0.87}] [expr {$cx + 0.10}] [expr {$nz + 1.07}]
+    vias via2 [expr {$cx - 0.10}] [expr {$nz + 0.87}] [expr {$cx + 0.10}] [expr {$nz + 1.07}] 0.48 x
+    vias via1 [expr {$cx - 0.10}] [expr {$nz + 1.46}] [expr {$cx + 0.10}] [expr {$nz + 1.66}]
+    vias via1 [expr {$cx - 0.10}] [expr {$nz + 2.08}] [expr {$cx + 0.10}] [expr {$nz + 2.28}] 0.48 x
+    rect m2 [expr {$cx - 0.16}] [expr {$nz + 2.02}] [expr {$cx + 0.16}] [expr {$nz + 3.71}]
+    vias via2 [expr {$cx - 0.10}] [expr {$nz + 3.45}] [expr {$cx + 0.10}] [expr {$nz + 3.65}]
 }
 for {set k 0} {$k <= $nmos_units} {incr k} {
     set tx [expr {$nmos_tap0 + $k * $pitch}]
@@ -364,9 +370,16 @@ set last_unit [expr {$nmos_last_tap - $pitch / 2}]
 rect poly $x1 [expr {$nz + 0.25}] [expr {$nmos_last_tap + 1.40}] [expr {$nz + 0.75}]
 rect poly $x1 [expr {$nz + 1.19}] [expr {$nmos_last_tap + 2.40}] [expr {$nz + 1.34}]
 rect poly $x1 [expr {$nz + 1.78}] [expr {$nmos_last_tap + 3.40}] [expr {$nz + 1.93}]
-rect m1 $x1 [expr {$nz + 0.89}] [expr {$last_unit + 0.30}] [expr {$nz + 1.05}]
-rect m1 $x1 [expr {$nz + 1.48}] [expr {$last_unit + 0.30}] [expr {$nz + 1.64}]
-rect m1 $x1 [expr {$nz + 2.02}] [expr {$last_unit + 0.30}] [expr {$nz + 2.34}]
+
+# Middle-node straps at minimum width over the units only, nmos_upper on
+# Metal3 under the PAD plate and nmos_lower on Metal2. NSOURCE rises on
+# Metal2 to a Metal3 line over the guard ring, so that no source line runs
+# beside them. Capacitance from nmos_upper to the nets near VSS holds it
+# back on the edge of a positive zap, which adds to MNU's drain-source
+# voltage.
+set first_unit [expr {$nmos_tap0 + $pitch / 2}]
+rect m3 [expr {$first_unit - 0.16}] [expr {$nz + 0.87}] [expr {$last_unit + 0.16}] [expr {$nz + 1.07}]
+rect m2 [expr {$first_unit - 0.16}] [expr {$nz + 1.46}] [expr {$last_unit + 0.16}] [expr {$nz + 1.66}]
 
 # Gate contacts beyond the last tap, each to its Metal3 line
 set gate_x [list [expr {$nmos_last_tap + 1.10}] [expr {$nmos_last_tap + 2.10}] [expr {$nmos_last_tap + 3.10}]]
@@ -381,7 +394,7 @@ contact pc [expr {$gx_vss - 0.08}] [expr {$nz + 1.775}] [expr {$gx_vss + 0.08}] 
 set line_vdd   [list [expr {$nz + 0.35}] [expr {$nz + 0.65}]]
 set line_slow  [list [expr {$nz + 1.12}] [expr {$nz + 1.42}]]
 set line_vss   [list [expr {$nz + 1.71}] [expr {$nz + 2.00}]]
-set line_nsrc  [list [expr {$nz + 2.25}] [expr {$nz + 3.20}]]
+set line_nsrc  [list [expr {$nz + 3.35}] [expr {$nz + 4.80}]]
 foreach {gx line} [list $gx_vdd $line_vdd $gx_slow $line_slow $gx_vss $line_vss] {
     lassign $line ly1 ly2
     set cy [expr {($ly1 + $ly2) / 2}]
@@ -393,8 +406,7 @@ set gate_end 121.80
 rect m3 [expr {$gx_vdd - 0.16}]     [lindex $line_vdd 0]  [expr {$vertical_vdd + $width_vdd}]     [lindex $line_vdd 1]
 rect m3 [expr {$gx_slow - 0.16}]    [lindex $line_slow 0] $gate_end                       [lindex $line_slow 1]
 rect m3 [expr {$gx_vss - 0.16}]     [lindex $line_vss 0]  [expr {$vertical_vss + $width_vss}]     [lindex $line_vss 1]
-rect m3 $x1 [expr {$nz + 1.96}] [expr {$last_unit + 0.30}] [lindex $line_nsrc 1]
-rect m3 $x1 [lindex $line_nsrc 0] [expr {$vertical_nsource + $width_nsource}] [lindex $line_nsrc 1]
+rect m3 [expr {$first_unit - 0.25}] [lindex $line_nsrc 0] [expr {$vertical_nsource + $width_nsource}] [lindex $line_nsrc 1]
 rect m3 [expr {$last_unit + 0.30}] [lindex $line_nsrc 0] [expr {$vertical_nsource + $width_nsource}] [expr {$nz + 5.50}]
 foreach {x width line} [list $vertical_vdd $width_vdd $line_vdd $vertical_vss $width_vss $line_vss] {
     lassign $line ly1 ly2
@@ -441,8 +453,9 @@ vias {via1 via2} 1.0 [expr {$strap_y0 + 1.0}] [expr {$outer_x2 - 1.0}] [expr {$v
 vias {via1 via2} 2.0 [expr {$vr_y1 + 1.40}] [expr {$vr_x2 - 2.0}] [expr {$strap - 0.2}] 1.00
 
 # Substrate ties from the PMOS P+ ring down to the NMOS guard ring, over the
-# N+ ring on VDD
-foreach x {10.0 30.0 50.0 70.0 90.0} {
+# N+ ring on VDD. They sit over tap stripes, clear of the NSOURCE risers.
+foreach k {2 7 13 18 23} {
+    set x [expr {$nmos_tap0 + $k * $pitch - 0.50}]
     rect m2 $x [expr {$pg_y2 - 0.50}] [expr {$x + 1.0}] [expr {$outer_y1 + 0.50}]
     vias via1 [expr {$x + 0.20}] [expr {$pg_y2 - 0.45}] [expr {$x + 0.80}] [expr {$pg_y2 - 0.15}]
     vias via1 [expr {$x + 0.20}] [expr {$outer_y1 + 0.15}] [expr {$x + 0.80}] [expr {$outer_y1 + 0.45}]
@@ -602,8 +615,8 @@ pin NSOURCE m5 1.0 6.20 3.0 8.30 7
 tag pmos_mid     m2 [expr {$spine_mid - 0.25}] 70.0 [expr {$spine_mid + 0.25}] 70.5
 tag follow       m2 [expr {$spine_follow - 0.25}] 45.0 [expr {$spine_follow + 0.25}] 45.5
 tag follow_mid   m1 [expr {$fx + 0.40}] [expr {$fy + 0.80}] [expr {$fx + 0.66}] [expr {$fy + 1.06}]
-tag nmos_upper   m1 10.0 [expr {$nz + 0.89}] 10.5 [expr {$nz + 1.05}]
-tag nmos_lower   m1 10.0 [expr {$nz + 1.48}] 10.5 [expr {$nz + 1.64}]
+tag nmos_upper   m3 10.0 [expr {$nz + 0.87}] 10.5 [expr {$nz + 1.07}]
+tag nmos_lower   m2 10.0 [expr {$nz + 1.46}] 10.5 [expr {$nz + 1.66}]
 tag vdd_slow     m3 110.0 [lindex $line_slow 0] 110.5 [lindex $line_slow 1]
 tag follow_upper m1 [expr {$sx + 0.95}] [expr {$sy + 0.07}] [expr {$sx + 1.11}] [expr {$sy + 0.53}]
 tag follow_lower m1 [expr {$sx + 1.48}] [expr {$sy + 0.07}] [expr {$sx + 1.64}] [expr {$sy + 0.53}]
