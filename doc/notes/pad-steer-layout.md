@@ -152,7 +152,7 @@ About 70 % of the rc figure on the pad side is common to every unit and lies in 
 | the same, with the PMOS plate slots ended below the NWELL strap | lower still (not counted) | 3.721, 1.990 ohm |
 | PAD port label along the whole top edge, with the TopMetal1 strips | | 3.408, 1.858 ohm |
 
-More via columns on each drain would widen its Metal2 and Metal3, which section 7 narrowed for the pad capacitance, and would take about 0.1 ohm off the NMOS unit, so it was not tried.
+A third column of Via1 to Via4 on each drain, with its Metal1 to Metal3 1.14 um wide, took the rc figures to 3.188 and 1.776 ohm per PMOS and NMOS unit, but the wiring capacitance on PAD to 1.37 pF from 1.13 pF (section 7), and was dropped.
 
 ## 7 Pad capacitance
 
@@ -186,7 +186,10 @@ The thin steering figures of the extracted cell were run before and after the st
 | powered_steer_oxide | hbm_pad_powered, ff_cold, -2 kV, 2 ns, header 1 ohm, idle 1 | 2.8 V | 2.775 V | 2.775 V |
 | powered_steer_pmos_vds | the same | 2.2 V | 2.154 V | 2.153 V |
 | powered_steer_nmos_vds | hbm_pad_powered, ss_cold, +2 kV, 2 ns, header 1 ohm, idle -1 | 2.0 V | 1.970 V | 1.961 V |
+| powered_steer_nmos_vds | the same at vdd = 1.32 V | 2.0 V | 1.988 V | 1.979 V |
+| powered_steer_nmos_vds | the same, open and 10 ohm headers, at 1.08 and 1.32 V | 2.0 V | | 1.927 to 1.952 V |
+| steer_nmos_vds | hbm_pad, ss_hot and tt, +2 kV, 2 ns | 2.0 V | | 1.828 and 1.803 V |
 | steer_nmos_vds | hbm_pad, ss_cold, -2 kV, 2 ns | 2.0 V | | 0.957 V |
 
-The schematic view of the powered +2 kV case (`-D pad_steer_layout= -D pad_steer_sliced=`) reads 1.936 V. The pad peak of the first three cases did not move (3.467 and -1.455 V), since the strap rework changes no path of the discharge. powered_steer_oxide and powered_steer_pmos_vds are set by the pad's negative excursion (VDD at 1.32 V against the pad near -1.45 V across MNU's oxide, and follow, which goes down with the pad, against VDD across MFD), and so by rns. They keep 25 and 47 mV of margin, and an aim of 2.75 V for the oxide would need the NMOS pad side about 0.47 ohm per unit lower in the carried figure, which section 6 did not reach. steer_pmos_vds of the powered +2 kV case above rose from 1.254 to 1.306 V (limit 2.2 V), because pmos_mid now couples to the PAD plate. Other corners, headers and edges were not run.
+The schematic view of the powered +2 kV case at 1.08 V (`-D pad_steer_layout= -D pad_steer_sliced=`) reads 1.936 V. The case at 1.32 V, with the pad idling at VSS, keeps the least margin of the cases run, 21 mV. The pad peak of the first three cases did not move (3.467 and -1.455 V), since the strap rework changes no path of the discharge. powered_steer_oxide and powered_steer_pmos_vds are set by the pad's negative excursion (VDD at 1.32 V against the pad near -1.45 V across MNU's oxide, and follow, which goes down with the pad, against VDD across MFD), and so by rns. They keep 25 and 47 mV of margin, and an aim of 2.75 V for the oxide would need the NMOS pad side about 0.47 ohm per unit lower in the carried figure, which section 6 did not reach. steer_pmos_vds of the powered +2 kV case above rose from 1.254 to 1.306 V (limit 2.2 V), most likely through the coupling of pmos_mid to the PAD plate, which was not checked apart. Other corners, headers and edges were not run.
 
