@@ -4,7 +4,7 @@ ain_esd is the ESD protection of one analog input pad and its 1.2 V supply domai
 
 The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage driver drives the gate: its first stage holds for at least 1 us on a capacitor released by a weak long NMOS, its second stage lets go slowly through a 250 kOhm rhigh, and a 9.6 pF boost capacitor from VDD to GATE both speeds the turn-on from a charged rail and slows the rail's recovery at release, so a powered firing ends once, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, two-high PMOS units to VDD and three-high NMOS units to VSS steer the current into the rails through their drain junctions and channels together, so that no device sees the whole pad voltage from either state of the domain. Each unit's drain is a stripe of the kit ESD diode's width, 1.26 um with 1.0 um to its tap, long enough (27.0 um of perimeter per PMOS unit, 59.3 um per NMOS unit) that the junction resistance taken from the kit's high-current diodes, 486 and 339 ohm um, keeps every steering device within its oxide and breakdown limits. The pad-side PMOS gate is held in a window below the pad through a positive zap, by two diode-connected PMOS from the pad and a pull-down on VDD, so that its channel conducts beside its junction, and the middle NMOS gate is a copy of VDD slowed by an rhigh and a cap_cmim. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), so it conducts through its channel during a zap and is off in operation. Its gate is turned on by three paths: the clamp's GATE net through a 300 kOhm rhigh, a 4 um by 4 um cap_cmim from the pad on the zap's edge, and a small PMOS from CORE whose gate is a 40 ns copy of the trigger node TRIG, which conducts once CORE rises a threshold above the level the rail had before the zap. The last two protect CORE in a powered zap, where the header holds the rail and GATE comes too late, and an n+ diffusion holds the secondary's gate a diode below VSS when the pad falls.
 
-The trigger, driver and BigFET are drawn in Magic and pass DRC and LVS. Every rail clamp figure below is simulated on their extracted netlists, while the pad cells are simulated from their schematics with estimated series resistance.
+All five leaf cells are drawn in Magic and pass DRC and LVS, and every figure below is simulated on their extracted netlists (capacitance only). The steering units' drains carry amperes, so their extracted junctions are cut into the schematic's slices after extraction, and the units' series resistance (the kit diodes' junction term with the wiring of the drawn cell) is carried by resistors in ain_esd.spice, on the rail-side ports of the steering cell. The bus resistance of the core is carried by rail_clamp.spice.
 
 ```
  VDD ──┬──────────────┬───────────────┬────────────────────────┐
@@ -70,7 +70,7 @@ The tests and the whole sign-off, as CI runs them:
 
     make check
 
-`make check` builds the five leaf netlists from the xschem schematics, draws the three core cells with Magic, extracts the BigFET and merges its parallel fingers, runs the short tests under tests/, and then runs `signoff run` on signoff/ain_esd.toml and signoff/clamp_core.toml.
+`make check` builds the five leaf netlists from the xschem schematics, draws the five leaf cells with Magic, extracts the BigFET and merges its parallel fingers, extracts the steering cell and cuts its drain junctions into slices, runs the short tests under tests/, and then runs `signoff run` on signoff/ain_esd.toml, signoff/clamp_core.toml and signoff/pad_cells.toml.
 
 The following targets record results outside CI.
 
@@ -83,6 +83,8 @@ The following targets record results outside CI.
 | `make supply-step` | the smallest supply step that fires the clamp at 1, 10 and 100 ns edges behind 1 ohm, at every corner (doc/supply_step.csv) |
 | `make bound` | an analysis, no part of the IP: the charged-rail rail peak with GATE of the extracted BigFET driven to the rail by an ideal source 0, 0.3 and 0.4 ns after the step (doc/bound.csv) |
 | `make bus-check` | supply wiring resistance of the drawn BigFET from an rc extraction, against the estimate in rail_clamp.spice |
+| `make pad-rc` | wiring resistance of each steering unit from an rc extraction of the drawn cell, against the count in ain_esd.spice (doc/pad_rc.csv) |
+| `make pad-views` | the pad zaps at tt and ss_hot with the pad cells from their schematics and from their layouts, and each run's time (doc/pad_views.csv) |
 | `make plots` | PNG views of the drawn cells (doc/plots/*_layout.png) |
 | `make stress` | peak voltage across every device facing PAD, CORE or the rail, against the process limits (doc/stress.csv) |
 | `make curves` | peak rail voltage of the model from 0.5 to 4 kV with transistor points (doc/rail_peak_curve.csv, doc/plots/rail_peak_curve.png) |
@@ -98,7 +100,7 @@ The project needs these tools on the path:
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 | simulation, with the kit's OSDI models |
 | xschem | netlists of the leaf cells |
-| Magic | layout of the core cells, with the kit's device generators |
+| Magic | layout of the five leaf cells, with the kit's device generators |
 | Netgen and KLayout | LVS and DRC, run by signoff |
 | python3 with numpy, scipy, matplotlib, pytest and klayout | model, measurements, sweeps, layout steps and tests (requirements.txt) |
 
