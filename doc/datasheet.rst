@@ -958,12 +958,12 @@ cell's extra junction leaks into both rails.
 10 Area and pad capacitance
 ===========================
 
-The drawn cells take the areas below, as signoff reports them for
-clamp_core (CELL.area_um2 and the extracted wiring capacitance, CI run of
-section 14). The pad cells are not drawn. The core takes 18,211 um2 against
-the 120 um by 120 um (14,400 um2) planned, and the driver's 9.6 pF boost
-capacitor, which the powered turn-on and the slow release need, is most of
-the difference.
+The drawn cells take the areas below, as signoff reports them (CELL.area_um2
+and the extracted wiring capacitance, CI run of section 14). The core takes
+18,211 um2 against the 120 um by 120 um (14,400 um2) planned, and the
+driver's 9.6 pF boost capacitor, which the powered turn-on and the slow
+release need, is most of the difference. The steering cell is set by its
+drain stripes, whose perimeter the junction resistance sets (section 11).
 
 .. list-table::
    :header-rows: 1
@@ -986,21 +986,32 @@ the difference.
      - 2413
      - two 2600 um stacked devices in 2 um fingers with drain ballast, and
        the Metal2 and Metal3 buses
-   * - Core total
-     - 18211
+   * - pad_steer
+     - 12719
+     - PAD_STEER_WIRING
+     - 84 drain stripes of 1.26 um at a 3.76 um pitch with their tap
+       stripes, 12.2 um (PMOS, two rows of 30) and 28.4 um (NMOS, one row of
+       24) long, the rings, and the NWELL and PWELL straps for 1.33 A
+   * - pad_secondary
+     - 574
+     - PAD_SECONDARY_WIRING
+     - 14 rhigh segments of 18 um for RTS and RSG, RISO and the column of
+       MSEC, MSGD and MDET
+   * - Total
+     - 31504
      -
      -
 
 The added pad capacitance is the imaginary part of the pad current at 1 MHz
 with the pad at 0.66 V and CORE open, from ``make pad-cap`` (bench pad_cap
-at vdd = 1.32 V and each corner's temperature, schematic pad cells, run on
+at vdd = 1.32 V and each corner's temperature, every cell extracted, run on
 the design of the CI run). With the domain unpowered the steering PMOS
 junctions are forward biased at 0.66 V, so the figure rises. The steering
-drains of the kit diode's width, grown to 1620 um (PMOS) and 1424 um (NMOS)
-of perimeter for the junction resistance, hold 925 and 859 um2 of drain, so
-the capacitance is about eight times that of the previous units (0.19 to
-0.20 pF powered). At 1.69 pF the pad is about 630 MOhm at 150 Hz, far above
-a 1 MOhm electrode.
+drains hold 925 um2 (PMOS) and 859 um2 (NMOS) of junction, and the PAD plate
+over them adds about 1.13 pF of wiring (the extracted PAD net of the steering
+cell), so the drawn pad reads about 1.2 pF above its schematic (1.41 to
+1.69 pF powered). At 2.9 pF the pad is about 370 MOhm at 150 Hz, far above a
+1 MOhm electrode.
 
 .. list-table::
    :header-rows: 1
@@ -1009,20 +1020,20 @@ a 1 MOhm electrode.
      - Domain at 1.32 V (pF)
      - Domain at 0 V (pF)
    * - tt
-     - 1.545
-     - 2.424
+     - 2.747
+     - 3.544
    * - ss_cold
-     - 1.630
-     - 2.514
+     - 2.832
+     - 3.632
    * - ss_hot
-     - 1.692
-     - 2.741
+     - 2.895
+     - 3.851
    * - ff_hot
-     - 1.469
-     - 2.206
+     - 2.669
+     - 3.342
    * - ff_cold
-     - 1.414
-     - 2.072
+     - 2.614
+     - 3.195
 
 11 Device stress
 ================
@@ -1154,12 +1165,35 @@ to a limit.
 12 Layout
 =========
 
-The trigger, driver and BigFET are drawn by one Magic Tcl script each
-(layout/CELL.tcl), pass DRC and LVS in the configuration clamp_core, and are
-extracted with capacitance only. The BigFET rows are VDD-gate-MID-gate-VSS
-with 0.40 um of drain ballast, every MID strapped, and Metal2 and Metal3 buses.
-The level above must land the supply on the BigFET buses along their length
-(review C8). The pad cells are not drawn.
+Every leaf cell is drawn by one Magic Tcl script (layout/CELL.tcl), passes
+DRC and LVS in the configurations clamp_core and pad_cells, and is extracted
+with capacitance only. The BigFET rows are VDD-gate-MID-gate-VSS with 0.40 um
+of drain ballast, every MID strapped, and Metal2 and Metal3 buses. The level
+above must land the supply on the BigFET buses along their length (review
+C8).
+
+The steering cell holds two rows of 30 PMOS units in one n-well and a row of
+24 NMOS units below them. Each drain is a stripe of the kit ESD diode's width
+(1.26 um) with a tap stripe 1.0 um from each long side, as the kit's diodes
+are drawn, so that their junction resistance per perimeter holds. The
+middle diffusions of every stack are contacted and strapped across the row,
+so the extracted units are identical and merge into the schematic's m
+instances. The PMOS units sit in an n-well ringed by an N+ guard ring with a
+P+ ring outside it, and the NMOS units in a P+ guard ring with an N+ ring in
+its own n-well on VDD outside it. The n-well and substrate rings are the
+ports NWELL and PWELL, which ain_esd.spice joins to VDD and VSS through the
+units' series resistance. PAD is a Metal4 and Metal5 plate over the drains,
+and every cross-section that carries a whole discharge holds at least 33 um
+of metal width. The level above must land PAD and NWELL along the cell's top
+edge and PWELL along its bottom edge (design note "Steering cell layout").
+
+The secondary cell holds RISO, RTS and RSG (series rhigh segments), MSEC and
+MSGD in P+ rings, MDET with its n-well ringed on CORE, and the two MIM
+capacitors above them, inside its own P+ ring on VSS.
+
+.. image:: plots/pad_steer_layout.png
+
+.. image:: plots/pad_secondary_layout.png
 
 .. image:: plots/clamp_bigfet_layout.png
 

@@ -724,3 +724,52 @@ the plan and the change, and ran about 40 short simulations of its own.
        The steering rows at 1.32 V and MSGD's drain-source voltage belong
        in the rows of the drawn pad cells.
      - The steer_stress_high_supply row of signoff/pending.
+
+6 Pad cells drawn
+=================
+
+The drawn pad cells close the parts of W4 to W6 that waited for them. The
+table gives each finding's case as it now stands, the fix in the drawn cells
+and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W4
+     - The drawn steering cell extracts as 60 PMOS and 24 NMOS units, one
+       junction per unit, where the schematic has 16 slices per unit. Left as
+       extracted, the junctions turn linear above 1.5 mA per instance and the
+       pad figures follow the instance count.
+     - high
+     - layout/slice_junctions.py merges the extracted units and moves each
+       drain's area and perimeter onto the schematic's 16 instances, with the
+       hosts, the count and the slice sizes read from the schematic netlist
+       (``make extracted``). signoff/ain_esd.toml and signoff/pad_cells.toml
+       simulate that netlist, which LVS matches to the schematic.
+     - tests/test_slice.py, and ``make pad-views`` (doc/pad_views.csv,
+       design note "Extracted steering junction"). pad_peak of the sliced
+       extraction agrees with the schematic within 1.6 mV in 16 cases at tt
+       and ss_hot, both signs, unpowered and powered.
+   * - W5
+     - A pad row with both rails grounded cannot fail.
+     - high
+     - pad_gate_peak runs the bench pad_zap (the hbm_pad deck) with the drawn
+       rail clamp, its 100 pF and the front-end gate. The planted fault
+       isolation_resistor_short (RISO drawn and entered 1 um long) takes CORE
+       to 2.92 V at ss_hot, +2 kV, 2 ns (``signoff sim`` of pad_zap on a
+       patched copy, every cell extracted).
+     - pad_gate_peak and the fault of signoff/pad_cells.toml.
+   * - W6
+     - Units left apart would triple the run time of every pad bench.
+     - medium
+     - The middle diffusions are strapped, and the extracted units merge into
+       the schematic's instances (60 and 24 units into one line each).
+     - The run times of doc/pad_views.csv (24.4 to 29.4 s a case against
+       21.5 to 25.6 s on the schematic pad) and the CI wall time (datasheet
+       section 14).
