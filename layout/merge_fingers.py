@@ -58,6 +58,17 @@ def joined_lines(text, source):
     return lines
 
 
+def parameters(items, where):
+    """key=value items of an instance line, keys in lower case."""
+    params = {}
+    for item in items:
+        key, _, text = item.partition("=")
+        if not key or not text:
+            raise NetlistError(f"{where}: '{item}' is not a key=value parameter")
+        params[key.lower()] = text
+    return params
+
+
 def parse_mos(tokens, where):
     """Return (nets, model, params) of a MOS instance, or None for another subcircuit."""
     positional = [t for t in tokens[1:] if "=" not in t]
@@ -69,12 +80,7 @@ def parse_mos(tokens, where):
     if len(positional) != 5 or tokens.index(model) != 5:
         raise NetlistError(f"{where}: {model} instance {tokens[0]} has "
                            f"{len(positional) - 1} nets, expected 4 (d g s b) before the parameters")
-    params = {}
-    for item in tokens[6:]:
-        key, _, text = item.partition("=")
-        if not key or not text:
-            raise NetlistError(f"{where}: '{item}' is not a key=value parameter")
-        params[key.lower()] = text
+    params = parameters(tokens[6:], where)
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{where}: {tokens[0]} has no {key}")

@@ -21,7 +21,7 @@ import sys
 from pathlib import Path
 
 import merge_fingers
-from merge_fingers import NetlistError, joined_lines, value
+from merge_fingers import NetlistError, joined_lines, parameters, value
 
 
 def mos_lines(text, source):
@@ -47,13 +47,7 @@ def parse_sized(tokens, where):
         return None
     if len(positional) != 5:
         raise NetlistError(f"{where}: {tokens[0]} has {len(positional) - 1} nets, expected 4")
-    params = {}
-    for item in tokens[6:]:
-        key, _, text = item.partition("=")
-        if not key or not text:
-            raise NetlistError(f"{where}: '{item}' is not a key=value parameter")
-        params[key.lower()] = text
-    return positional[:4], positional[4], params
+    return positional[:4], positional[4], parameters(tokens[6:], where)
 
 
 # ----------------------------------------------------------------------------
