@@ -68,21 +68,27 @@ datasheet was simulated.
      - 60 two-high PMOS units to VDD (pad-side gate held in a window below
        the pad), 24 three-high NMOS units to VSS (middle gate on a slowed copy
        of VDD), drain stripes 1.26 um wide of 27.0 um (PMOS) and 59.3 um
-       (NMOS) perimeter, 16 junction slices per unit, 20.5 ohm (PMOS) and
-       7.25 ohm (NMOS) of estimated junction, contact and metal resistance
-       per unit
-     - schematic
+       (NMOS) perimeter, 16 junction slices per unit, 23.72 ohm (PMOS) and
+       8.42 ohm (NMOS) of junction and wiring resistance per unit, carried
+       in ain_esd.spice
+     - extracted, identical units merged and each drain cut into 16 slices
    * - pad_secondary
      - rppd 2 um by 16 um from PAD to CORE, sg13_lv_nmos 2.4 um by 0.13 um
        from CORE to VSS, its gate driven from GATE through a 300 kOhm rhigh,
        from PAD by a 4 um by 4 um cap_cmim and from CORE by a 4 um by 0.2 um
        sg13_lv_pmos with its gate on a 40 ns copy of TRIG, and held a diode
        below VSS by an n+ diffusion
-     - schematic
+     - extracted (Magic, capacitance only)
 
 The bus resistance of the drawn BigFET, which a capacitance-only extraction
 does not show, is carried by 0.1 ohm on each of VDD and VSS in the rail clamp
-level (design note "Bus resistance of the drawn BigFET").
+level (design note "Bus resistance of the drawn BigFET"). The steering
+units' series resistance is carried in the same way by four resistors of
+ain_esd.spice on the rail-side ports of pad_steer (NWELL, PWELL, PSOURCE and
+NSOURCE): the kit diodes' junction term over each unit's drain perimeter,
+with the larger of the wiring counted from the drawn cell and an rc
+extraction of it (``make pad-rc``, doc/pad_rc.csv, design note "Steering
+cell layout").
 
 2 Pins
 ======
@@ -234,9 +240,9 @@ longer fires the clamp as built (review Q3).
 
 The figures of sections 4 to 6 come from the CI run of ``signoff run
 signoff/ain_esd.toml`` (``make check`` on a clean clone) that this datasheet
-was written from (section 14). The trigger, driver and BigFET are extracted
-and the pad cells are schematic, so signoff reports these rows as met on the
-schematic. Each figure is the worse of the 2 and 10 ns edges unless the
+was written from (section 14). Every cell is simulated from its extracted
+netlist, the steering cell with its units merged and its drains sliced.
+Each figure is the worse of the 2 and 10 ns edges unless the
 table names the edge. Sections 4.1 to 4.3 are unpowered, with every node at
 0 V, and sections 4.4 and 4.5 start from the powered domain.
 
@@ -352,13 +358,13 @@ NMOS) is set by pad_leakage, and the junctions carry the rest.
      - 1.156
 
 The shortest bench of each block was also run at eight crossings that the
-locked corners leave out (``make crossings``, doc/crossings.csv, 5280
-figures, extracted core, schematic pad): slow and cold with the shortest
-trigger constant, fast and hot at 1.08 V with the longest, each process
-against the opposite passives, and slow and typical process at 1.32 V. No
-figure misses a row there. CORE peaks at 1.372 V, the rail at 2.084 V, the
-ramp current at 0.066 mA (ff, 85 C, 1.08 V, wcs), and the steering NMOS at
-1.883 V (ss, -20 C, res and cap bcs).
+locked corners leave out (``make crossings``, doc/crossings.csv, 5504
+figures, every cell extracted, on the design of the CI run): slow and cold
+with the shortest trigger constant, fast and hot at 1.08 V with the longest,
+each process against the opposite passives, and slow and typical process at
+1.32 V. No figure misses a row there. CORE peaks at 1.388 V, the rail at
+2.084 V, the ramp current at 0.066 mA (ff, 85 C, 1.08 V, wcs), and the
+steering NMOS at 1.964 V (ss, -20 C, res and cap bcs, +2 kV, 2 ns).
 
 4.3 Hold
 --------
@@ -561,12 +567,13 @@ zap's current has peaked, so the junction current read there is lower.
 
 The powered pad zap was also run at the eight crossings, with the same idle
 levels, headers and edges as the rows and also at 1.32 V at each crossing
-(``make crossings``, doc/crossings.csv, section 4.2). No figure misses a row.
-CORE peaks at 1.978 V at ss, -20 C, res and cap bcs and 1.32 V (pad from VDD,
-1 ohm, 10 ns), the case that no locked corner combines and that missed at
-2.124 V before the repair. The steering oxide peaks at 2.712 V and the
-steering PMOS at 2.133 V in the negative zap from VDD at the same crossing,
-and the detector and secondary oxide at 2.243 V (ss, -20 C, wcs, 1.32 V).
+(``make crossings``, doc/crossings.csv, every cell extracted, section 4.2).
+No figure misses a row. CORE peaks at 1.990 V at ss, -20 C, res and cap bcs
+and 1.32 V (pad from VDD, 1 ohm, 10 ns), the case that no locked corner
+combines and that missed at 2.124 V before the pad repair. The steering oxide
+peaks at 2.775 V and the steering PMOS at 2.166 V in the negative zap from
+VDD at the same crossing (2 ns), and the detector and secondary oxide at
+2.226 V (ss, -20 C, wcs, 1.32 V, open header, -2 kV from VDD).
 
 4.5 Release
 -----------
@@ -1360,20 +1367,38 @@ The items below stand in signoff/pending, which CI prints.
    * - Stretch row rail_peak_4kv
      - 3.280 V at ss_hot (model), against 3.0 V
      - Not attempted, a BigFET about 1.2 times wider would be needed.
-   * - pad_cells
+   * - steer_tap_rc
      - none
-     - pad_steer and pad_secondary are not drawn, so every pad figure is
-       schematic and the locked row pad_gate_peak of the drawn pad cells has
-       no configuration yet.
+     - The tap side of the steering units' wiring is carried from the count
+       of the drawn cell, since Magic's rc extraction lumps the n-well into
+       one node and ties each NMOS bulk to the substrate taps through a
+       resistive sheet, and so gives no wiring figure there. The pad side and
+       the channel sources carry the rc figures, which read higher than the
+       count.
    * - domain_3v3
      - none
      - The sg13_hv clamp of a 3.3 V domain and the anti-parallel diodes
        between ground domains are not built.
+   * - steer_channel_share
+     - 0.1 % of the discharge at most in the steering channels
+     - The channel widths are set by pad_leakage. A wider channel gated only
+       in a zap is not built (review X1).
+   * - pad_edge_settling
+     - CORE settles in 6.5 ns after a 1 ns pad edge in operation, against
+       1.5 ns without the capacitor from PAD to SG (scratch deck, schematic)
+     - No bench of a fast edge in operation exists, and the capacitor is not
+       yet sized to the least that holds CORE (review X2).
+   * - steer_stress_high_supply
+     - 2.775 V of steering oxide at ss, -20 C, bcs and 1.32 V (make
+       crossings), within 2.8 V
+     - The powered steering rows run slow process only at 1.08 V, and no row
+       holds the n+ diffusion on SG to 2.0 V (review X4).
 
 The figures of this datasheet also rest on three estimates that no simulation
-checks: the series resistance of each steering unit, whose junction term is
+checks: the junction term of each steering unit's series resistance, which is
 scaled from the kit's high-current ESD diodes and holds only for drain
-stripes of their width and tap spacing (design note "Steering series
-resistance"), the 0.1 ohm bus resistors (design note "Bus resistance
+stripes of their width and tap spacing, as drawn (design note "Steering
+series resistance"), the 0.1 ohm bus resistors (design note "Bus resistance
 of the drawn BigFET"), and the current density of the BigFET stripes and vias
-for 150 ns, for which the kit's documents give no limit (review C9).
+and of the steering cell's PAD plate and straps for 150 ns, for which the
+kit's documents give no limit (review C9).
