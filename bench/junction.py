@@ -2,7 +2,7 @@
 # ============================================================================
 # junction.py   drain perimeter of the steering devices
 # ============================================================================
-"""Print the total drain-junction perimeter on PAD of each steering device type.
+"""Print the total junction perimeter on PAD of each steering device type.
 
 The kit's junction model carries amperes only as far as its perimeter allows,
 so the pad_steer netlist must carry explicit pd and m on the devices at PAD.
@@ -37,22 +37,27 @@ def subcircuit(text, name):
 
 
 def drain_perimeters(text, cell="pad_steer", pad="PAD"):
-    """Total drain perimeter in um of the nmos and pmos devices whose drain is PAD."""
+    """Total junction perimeter in um on PAD of the nmos and pmos devices, drain or source side."""
     totals = {"nmos": 0.0, "pmos": 0.0}
     for line in subcircuit(text, cell):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
         model = next((word for word in words if re.fullmatch(r"(?i)sg13_lv_[np]mos", word)), None)
-        if model is None or words[1].lower() != pad.lower():
+        if model is None:
             continue
         values = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        if "pd" not in values:
-            raise ValueError(f"{words[0]} has no pd, so the wrapper's finger formula sets its junction")
-        totals[model[-4:].lower()] += number(values["pd"]) * number(values.get("m", "1")) * 1e6
+
+        # Magic may call either side the drain, so PAD counts on both.
+        for position, key in ((1, "pd"), (3, "ps")):
+            if words[position].lower() != pad.lower():
+                continue
+            if key not in values:
+                raise ValueError(f"{words[0]} has no {key}, so the wrapper's finger formula sets its junction")
+            totals[model[-4:].lower()] += number(values[key]) * number(values.get("m", "1")) * 1e6
     for kind, total in totals.items():
         if total == 0:
-            raise ValueError(f"no {kind} device has its drain on {pad} in {cell}")
+            raise ValueError(f"no {kind} device has a junction on {pad} in {cell}")
     return totals
 
 

@@ -262,25 +262,25 @@ GATE passing 1.2 V.
      - 10 ns edge (V)
      - GATE delay, 2 ns edge (ns)
    * - tt
-     - 1.883
-     - 1.813
+     - 1.882
+     - 1.812
      - 0.370
    * - ss_cold
      - 1.948
      - 1.875
-     - 0.352
+     - 0.353
    * - ss_hot
      - 2.084
      - 2.000
-     - 0.338
+     - 0.339
    * - ff_hot
-     - 1.866
+     - 1.865
      - 1.793
      - 0.382
    * - ff_cold
      - 1.765
      - 1.702
-     - 0.403
+     - 0.404
 
 The drawn core alone (configuration clamp_core, row core_rail_peak, fully
 extracted) gives the same peaks at tt, ss_hot and ff_cold.
@@ -296,23 +296,27 @@ steering stress (own rows steer_oxide, at most 2.8 V, steer_nmos_vds, at
 most 2.0 V, and steer_pmos_vds, at most 2.2 V) are the worst of both signs
 and edges.
 
+The detector holds CORE to 1.388 V (ss_hot, +2 kV, 2 ns), because it turns
+the secondary on as soon as CORE passes TRIG, which is still near 0 V in an
+unpowered zap. Each steering unit carries the junction resistance of the
+kit's high-current diodes with the wiring of the drawn cell (design note
+"Steering series resistance"). The steering NMOS comes closest to its limit,
+1.948 V against 2.0 V at ss_cold, where the schematic pad read 1.857 V. The
+drawn cell's higher wiring resistance lifts the pad by about 0.07 V, and the
+strapped middle nodes of the NMOS stack lag the pad on the edge (design
+notes "Steering cell layout" and "Extracted steering junction").
+
+Both steering channels conduct beside their junctions at the instant the pad
+first reaches 0.999 of its peak (hbm_pad of the CI run, 2 ns edge, read from
+the currents of the units' channel and junction resistors). The pad-side
+PMOS gate is held 0.71 to 0.88 V below the pad, so its channel is on through
+the positive zap. The PMOS channels carry 0.46 to 1.18 mA and the NMOS
+channels 0.59 to 1.27 mA, against 1.29 A in the junctions, at most about
+0.1 % of the discharge, because their width (18 um of PMOS and 3.6 um of
+NMOS) is set by pad_leakage.
+
 .. list-table::
    :header-rows: 1
-
-The detector holds CORE to 1.372 V (ss_hot, +2 kV, 2 ns), because it turns
-the secondary on as soon as CORE passes TRIG, which is still near 0 V in an
-unpowered zap. The pad is about 0.16 V higher than with the previous steering
-units, since each unit now carries the junction resistance of the kit's
-high-current diodes (design note "Steering series resistance"). The steering
-NMOS comes closest to its limit, 1.857 V against 2.0 V at ss_cold.
-
-Both steering channels conduct beside their junctions, as the table below
-shows at the instant the pad first reaches 0.999 of its peak (hbm_pad of the
-CI run, both edges, read from the currents of the units' channel and junction
-resistors). The pad-side PMOS gate is held 0.64 to 0.83 V below the pad, so
-its channel is on through the positive zap. The channels carry at most about
-0.1 % of the discharge, because their width (18 um of PMOS and 3.6 um of
-NMOS) is set by pad_leakage, and the junctions carry the rest.
 
    * - Corner
      - CORE, +2 kV (V)
@@ -322,40 +326,40 @@ NMOS) is set by pad_leakage, and the junctions carry the rest.
      - Steering NMOS (V)
      - Steering PMOS (V)
    * - tt
-     - 1.186
-     - 0.878
-     - 3.291
-     - 1.410
-     - 1.727
-     - 1.086
+     - 1.198
+     - 0.884
+     - 3.360
+     - 1.479
+     - 1.803
+     - 1.151
    * - ss_cold
-     - 1.241
-     - 0.942
-     - 3.397
-     - 1.451
-     - 1.857
-     - 1.101
+     - 1.253
+     - 0.946
+     - 3.467
+     - 1.521
+     - 1.948
+     - 1.169
    * - ss_hot
-     - 1.372
-     - 0.817
-     - 3.424
-     - 1.588
-     - 1.722
-     - 0.983
+     - 1.388
+     - 0.822
+     - 3.493
+     - 1.570
+     - 1.828
+     - 1.051
    * - ff_hot
-     - 1.152
-     - 0.786
-     - 3.205
-     - 1.536
-     - 1.543
-     - 1.046
+     - 1.165
+     - 0.795
+     - 3.275
+     - 1.498
+     - 1.656
+     - 1.108
    * - ff_cold
-     - 1.069
-     - 0.889
-     - 3.215
-     - 1.451
-     - 1.705
-     - 1.156
+     - 1.079
+     - 0.900
+     - 3.284
+     - 1.520
+     - 1.794
+     - 1.218
 
 The shortest bench of each block was also run at eight crossings that the
 locked corners leave out (``make crossings``, doc/crossings.csv, 5504
@@ -397,27 +401,27 @@ to GATE passing the starting rail.
      - 2.789
      - 2.693
      - 2.167
-     - 0.667
+     - 0.669
    * - ss_cold
      - 2.735
      - 2.639
      - 2.105
-     - 0.609
+     - 0.611
    * - ss_hot
      - 2.801
      - 2.683
      - 2.075
-     - 0.573
+     - 0.575
    * - ff_hot
-     - 2.804
+     - 2.803
      - 2.708
      - 2.194
-     - 0.679
+     - 0.680
    * - ff_cold
      - 2.793
      - 2.712
      - 2.246
-     - 0.734
+     - 0.736
 
 The row is met behind 1 ohm at every corner and edge, and missed at the 2 ns
 edge with the header open or at 10 ohm at every corner. At the 10 ns edge it
@@ -425,7 +429,7 @@ reads 2.27 to 2.39 V behind 10 ohm and 2.39 to 2.47 V with the header open.
 The row stands in signoff/pending. The same extracted BigFET with GATE driven to the
 rail by an ideal source holds the rail at the figures below (``make bound``,
 doc/bound.csv, an analysis deck that is no part of the IP). The driver takes
-0.57 to 0.73 ns where the BigFET allows 0.3 ns, and the gate charge needed in
+0.58 to 0.74 ns where the BigFET allows 0.3 ns, and the gate charge needed in
 that time asks for last-stage PMOS near the BigFET's own width, which the
 clamp leakage row does not allow (design note "Clamp fired late from a
 charged rail", eight recorded attempts).
@@ -473,15 +477,14 @@ shortest over the positive zaps, from the step until the secondary's gate
 first falls below half the supply. The supply charge is the header current
 from the step, less the idle current, over the 2 us window, behind 1 ohm.
 
-.. list-table::
-   :header-rows: 1
-
 With the pad idling at VDD, CORE rests at 1.265 V (ff_hot) before the zap,
 which is the CORE figure of the negative zap at the fast corners. The
 steering oxide and the steering PMOS come closest to their limits in the
-negative zap from VDD behind 1 ohm at ff_cold (2.712 V against 2.8 V and
-2.116 V against 2.2 V), where VDD stays up while the pad falls to about
--1.4 V. The powered hold reads 2 ns at ff_hot and ff_cold, in the positive
+negative zap from VDD behind 1 ohm at ff_cold (2.775 V against 2.8 V and
+2.153 V against 2.2 V), where VDD stays up while the pad falls to about
+-1.45 V. The schematic pad read 2.712 and 2.116 V there. The drawn cell's
+higher NMOS wiring resistance takes the pad lower. The powered
+hold reads 1.6 and 1.7 ns at ff_hot and ff_cold, in the positive
 zaps with the 10 ns edge behind an open or 10 ohm header. There the capacitor
 from PAD lifts the secondary's gate on the zap's edge, the gate dips below
 half the supply for a few nanoseconds when the clamp fires and the pad drops,
@@ -496,6 +499,9 @@ locked corner combines. Own rows powered_secondary_vds_high and
 powered_secondary_vds_high_vss hold that case at 1.32 V at tt, ss_cold and
 ss_hot, every header and edge from VDD and with the header open from VSS.
 
+.. list-table::
+   :header-rows: 1
+
    * - Corner
      - CORE, +2 kV from VDD (V)
      - CORE, +2 kV from VSS (V)
@@ -507,63 +513,63 @@ ss_hot, every header and edge from VDD and with the header open from VSS.
      - Powered hold (ns)
      - Supply charge (nC)
    * - tt
-     - 1.731
-     - 1.693
+     - 1.772
+     - 1.620
      - 1.195
-     - 2.549
-     - 1.698
-     - 1.981
-     - 2.038
-     - 1503
+     - 2.612
+     - 1.787
+     - 2.017
+     - 2.019
+     - 1506
      - 103
    * - ss_cold
-     - 1.688
-     - 1.712
-     - 1.080
-     - 2.472
-     - 1.867
-     - 1.881
-     - 1.991
-     - 1902
+     - 1.702
+     - 1.648
+     - 1.079
+     - 2.535
+     - 1.934
+     - 1.915
+     - 1.974
+     - 1904
      - 42
    * - ss_hot
-     - 1.695
-     - 1.630
+     - 1.706
+     - 1.620
      - 1.079
-     - 2.362
-     - 1.660
-     - 1.851
-     - 1.877
-     - 1723
-     - 56
+     - 2.425
+     - 1.784
+     - 1.885
+     - 1.861
+     - 1725
+     - 55
    * - ff_hot
-     - 1.765
-     - 1.551
+     - 1.787
+     - 1.506
      - 1.265
-     - 2.602
-     - 1.575
-     - 2.075
-     - 2.073
-     - 2
+     - 2.665
+     - 1.755
+     - 2.112
+     - 2.053
+     - 1.6
      - 211
    * - ff_cold
-     - 1.820
-     - 1.853
+     - 1.841
+     - 1.769
      - 1.301
-     - 2.712
-     - 1.696
-     - 2.115
-     - 2.149
-     - 2
+     - 2.775
+     - 1.779
+     - 2.153
+     - 2.127
+     - 1.7
      - 210
 
 The steering channels conduct in the powered zaps too (currents at the pad's
-peak, both edges, every header, the pad from VDD and from VSS). In a powered
-positive zap the pad peaks while the charged rail overshoots and before the
-zap's current has peaked, so the junction current read there is lower.
-
-.. list-table::
-   :header-rows: 1
+peak, 2 ns edge, every header, the pad from VDD and from VSS). The PMOS
+channels carry up to 0.51 to 1.07 mA in the positive zaps and the NMOS
+channels up to 0.83 to 1.54 mA in the negative ones, against 0.99 to 1.10 A
+and 1.29 A in the junctions. In a powered positive zap the pad peaks while
+the charged rail overshoots and before the zap's current has peaked, so the
+junction current read there is lower.
 
 The powered pad zap was also run at the eight crossings, with the same idle
 levels, headers and edges as the rows and also at 1.32 V at each crossing
@@ -882,7 +888,7 @@ junction resistance of the kit's high-current diodes. CORE stays below
 design of the CI run.
 
 9 Electrode error and noise
-==========================
+===========================
 
 The electrode error is the net pad current of a pad-cell run at 1.32 V and
 85 C, with the pad at 0.66 V and GATE low, times the 1 MOhm electrode. The
@@ -1361,7 +1367,7 @@ The items below stand in signoff/pending, which CI prints.
    * - powered_rail_peak
      - 2.804 V at ff_hot, header open, 2 ns, against 2.4 V; 2.48 V with the
        best driver attempt (schematic)
-     - The driver takes 0.57 to 0.73 ns to bring GATE to the starting rail,
+     - The driver takes 0.58 to 0.74 ns to bring GATE to the starting rail,
        where the BigFET allows 0.3 ns. The row is marked out of reach with the
        bound and the records of its three best attempts (doc/attempts/).
    * - Stretch row rail_peak_4kv

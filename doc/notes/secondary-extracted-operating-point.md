@@ -10,3 +10,5 @@ In each of the six logs, the transient's operating point reports a singular matr
 With pad_steer extracted as well, the same six runs (hbm_pad_powered, ss_cold, vdd = 1.32, +2 kV, idle at VDD, every header and both edges, every cell extracted) found their operating point through gmin stepping and started with the pad at 1.318 V, but each log still reported a singular matrix at a joint of RSG. The simulator options of every configuration now hold `rshunt=1e12`, 1 Tohm from every node to ground. With it the two runs with the header open (both edges) report no singular matrix, and powered_secondary_vds_high reads 1.9711 V with the 10 ns edge, against 1.9709 V without the option. The drawn resistors keep their 18 um segments.
 
 A run that still falls back to a transient operating point no longer passes silently. bench/start_check.spice, included by hbm_pad_powered and hbm_vdd_powered, stops the run when the rail at 99 ns lies more than 0.1 V from vdd, or a held pad more than 0.2 V from its electrode's level, so signoff voids it (tests/test_start_check.py).
+
+The option also puts a shunt on every node of the model bench's pad leakage deck, whose check sums the sensed device currents against the pad current. The first CI run with it voided the model bench at all five corners: the pad devices carried 0.01452 nA less than the pad at tt and 27 C, about 0.66 pA through each of the shunts on the pad and its sense nodes. That deck now sets `.options rshunt=1e30` after the configuration's header, which takes the shunts out of its operating point, and the model bench runs again (`signoff sim signoff/ain_esd.toml model` at tt and ff_hot).
