@@ -37,7 +37,7 @@ def subcircuit(text, name):
 
 
 def drain_perimeters(text, cell="pad_steer", pad="PAD"):
-    """Total junction perimeter in um on PAD of the nmos and pmos devices, drain or source side."""
+    """Total junction perimeter in um on PAD of the nmos and pmos devices, one side of each."""
     totals = {"nmos": 0.0, "pmos": 0.0}
     for line in subcircuit(text, cell):
         words = line.split()
@@ -48,13 +48,16 @@ def drain_perimeters(text, cell="pad_steer", pad="PAD"):
             continue
         values = dict(word.lower().split("=", 1) for word in words if "=" in word)
 
-        # Magic may call either side the drain, so PAD counts on both.
-        for position, key in ((1, "pd"), (3, "ps")):
-            if words[position].lower() != pad.lower():
-                continue
-            if key not in values:
-                raise ValueError(f"{words[0]} has no {key}, so the wrapper's finger formula sets its junction")
-            totals[model[-4:].lower()] += number(values[key]) * number(values.get("m", "1")) * 1e6
+        # Magic may call either side the drain. A slice has both sides on
+        # PAD, and its source is a stub of 1e-18 m2, so its drain counts.
+        side = next(((position, key) for position, key in ((1, "pd"), (3, "ps"))
+                     if words[position].lower() == pad.lower()), None)
+        if side is None:
+            continue
+        key = side[1]
+        if key not in values:
+            raise ValueError(f"{words[0]} has no {key}, so the wrapper's finger formula sets its junction")
+        totals[model[-4:].lower()] += number(values[key]) * number(values.get("m", "1")) * 1e6
     for kind, total in totals.items():
         if total == 0:
             raise ValueError(f"no {kind} device has a junction on {pad} in {cell}")
