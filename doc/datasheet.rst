@@ -370,6 +370,12 @@ each process against the opposite passives, and slow and typical process at
 2.084 V, the ramp current at 0.066 mA (ff, 85 C, 1.08 V, wcs), and the
 steering NMOS at 1.964 V (ss, -20 C, res and cap bcs, +2 kV, 2 ns).
 
+The configuration of the drawn pad cells, pad_cells, holds the same zap as
+its locked row pad_gate_peak (at most 2.8 V, tt, ss_hot and ff_cold, both
+signs and edges), with the drawn rail clamp, its 100 pF and the front-end
+gate in the bench (pad_zap). It reads 1.388 V at ss_hot (+2 kV, 2 ns) in the
+CI run, and its planted fault (section 14) takes it past the limit.
+
 4.3 Hold
 --------
 
@@ -678,43 +684,44 @@ also given as its BigFET, driver and trigger parts.
      - Pad (nA), max 30
      - Net pad current (nA)
    * - tt
-     - 0.350
-     - 0.242 / 0.079 / 0.029
-     - 4.47
-     - 0.47
+     - 0.351
+     - 0.243 / 0.079 / 0.029
+     - 4.55
+     - 0.43
    * - ss_cold
      - 0.050
      - 0.025 / 0.016 / 0.008
-     - 1.36
-     - -0.89
+     - 1.55
+     - -1.04
    * - ss_hot
      - 0.049
      - 0.025 / 0.016 / 0.008
-     - 1.36
-     - -0.89
+     - 1.55
+     - -1.04
    * - ff_hot
      - 1.674
      - 1.152 / 0.423 / 0.099
      - 24.15
-     - 11.29
+     - 11.32
    * - ff_cold
-     - 1.753
+     - 1.754
      - 1.152 / 0.504 / 0.097
      - 24.15
-     - 11.29
+     - 11.33
 
 Against the shares of the leakage budget, the BigFET takes 1.15 of its
 1.2 uA, the driver 0.50 of 0.5 uA, and the trigger 0.10 uA, twice its 0.05 uA
 share. The total leakage at 1.2 V and 27 C is 0.037 uA (row total_leakage, at
-most 0.5 uA). The pad figure rose from 22.24 to 24.15 nA at the fast corners,
-because the steering drains grew 6 and 10 times in perimeter (design note
-"Steering series resistance"). The steering cell takes 20.78 nA of it and the
-secondary 3.36 nA.
+most 0.5 uA). The pad figure rose from 22.24 to 24.15 nA at the fast corners
+with the pad repair, because the steering drains grew 6 and 10 times in
+perimeter (design note "Steering series resistance"), and the drawn cells
+read the same 24.15 nA as their schematics. The steering cell took 20.78 nA
+of it and the secondary 3.36 nA on the schematic.
 
 The pad leakage also depends on where the input rests. At ff_hot, 1.32 V and
 85 C it reads as follows (``signoff sim signoff/ain_esd.toml leakage --corner
 ff_hot --at vdd=1.32 --at temp=85 --at pad_level=1.32,0.66,0``, schematic pad
-cells). The net pad current with the pad at VDD is mostly the gate current of
+cells, before they were drawn). The net pad current with the pad at VDD is mostly the gate current of
 the front-end load on CORE, which is no part of the IP but enters the
 electrode error.
 
@@ -792,34 +799,34 @@ below come from the CI run of section 4.
      - At 4 kV (%)
      - 4 kV model (V)
    * - tt
-     - 1.890 / 1.883
-     - 0.37
+     - 1.890 / 1.882
+     - 0.38
      - 2.92
-     - 0.55
+     - 0.54
      - 2.857
    * - ss_cold
      - 1.956 / 1.948
-     - 0.44
-     - 3.34
+     - 0.45
+     - 3.31
      - 0.65
      - 2.976
    * - ss_hot
      - 2.093 / 2.084
-     - 0.43
+     - 0.44
      - 3.36
-     - 0.62
+     - 0.61
      - 3.280
    * - ff_hot
-     - 1.871 / 1.866
-     - 0.31
-     - 2.44
-     - 0.47
+     - 1.871 / 1.865
+     - 0.32
+     - 2.41
+     - 0.46
      - 2.853
    * - ff_cold
      - 1.771 / 1.765
      - 0.31
-     - 2.41
-     - 0.46
+     - 2.39
+     - 0.45
      - 2.629
 
 The stretch row rail_peak_4kv (at most 3.0 V, model) is met at four corners
@@ -885,7 +892,10 @@ the clamp reads 2.24 to 2.74 V, and the pad 3.94 to 4.33 V, about 0.3 V more
 than with the previous steering units, because each unit now carries the
 junction resistance of the kit's high-current diodes. CORE stays below
 1.79 V at every pad point (ss_hot). The points come from ``make tlp`` on the
-design of the CI run.
+repaired pad cells before they were drawn (schematic pad cells with the
+planned 20.5 and 7.25 ohm per unit). The drawn cell carries 23.72 and
+8.42 ohm, which lifts the pad by about 0.05 V per ampere through the PMOS
+units and was not run here.
 
 9 Electrode error and noise
 ===========================
@@ -905,7 +915,7 @@ R_e sqrt(2q sum|I| (f2 - f1)) over 0.5 to 150 Hz with R_e = 1 MOhm. The
 currents come from operating points of the pad cells at 1.32 V and at 27 C and
 85 C, at the corner's process and passives, with every device terminal on a
 pad node sensed apart. The figure leaves out the electrode's own 4kTR and any
-flicker of the leakage, and takes the pad capacitance (about 630 MOhm at
+flicker of the leakage, and takes the pad capacitance (about 370 MOhm at
 150 Hz) and the pad's slope resistance (about 65 MOhm at ff_hot and 85 C) as
 open. The figures come from the model bench of the CI run.
 
@@ -945,7 +955,7 @@ open. The figures come from the model bench of the CI run.
      - 250
      - 1915
    * - ff_hot
-     - 11.29
+     - 11.30
      - 75.4
      - 1.57
      - 274
@@ -953,7 +963,7 @@ open. The figures come from the model bench of the CI run.
      - 1056
      - 1915
    * - ff_cold
-     - 11.29
+     - 11.30
      - 69.3
      - 1.57
      - 274
@@ -972,7 +982,8 @@ cell's extra junction leaks into both rails.
 ===========================
 
 The drawn cells take the areas below, as signoff reports them (CELL.area_um2
-and the extracted wiring capacitance, CI run of section 14). The core takes
+and the extracted wiring capacitance of configuration pad_cells, CI run of
+section 14). The core takes
 18,211 um2 against the 120 um by 120 um (14,400 um2) planned, and the
 driver's 9.6 pF boost capacitor, which the powered turn-on and the slow
 release need, is most of the difference. The steering cell is set by its
@@ -1001,13 +1012,13 @@ drain stripes, whose perimeter the junction resistance sets (section 11).
        the Metal2 and Metal3 buses
    * - pad_steer
      - 12719
-     - PAD_STEER_WIRING
+     - 1733
      - 84 drain stripes of 1.26 um at a 3.76 um pitch with their tap
        stripes, 12.2 um (PMOS, two rows of 30) and 28.4 um (NMOS, one row of
        24) long, the rings, and the NWELL and PWELL straps for 1.33 A
    * - pad_secondary
      - 574
-     - PAD_SECONDARY_WIRING
+     - 58
      - 14 rhigh segments of 18 um for RTS and RSG, RISO and the column of
        MSEC, MSGD and MDET
    * - Total
@@ -1059,7 +1070,9 @@ limit is BVDSS of the section Process Control Parameters at minimum length
 the gate limit is the specification's 2.8 V for the thin oxide. ``make stress``
 reads each device at its own terminals in hbm_pad (+2, -2, +1 and +0.5 kV) and
 hbm_vdd (+2 kV), both edges, at the five corners, on the schematic netlists of
-every cell, and was run on the design of the CI run. doc/stress.csv holds
+every cell, and was last run on the repaired pad cells before they were
+drawn, with their planned series resistance, so it does not hold the drawn
+cell's wiring. The steering rows of section 4.2 hold the drawn cell. doc/stress.csv holds
 every device, with its gate-to-source and junction figures and the zap of
 each peak. The powered zaps are held by the own rows of section 4.4 instead,
 and the stress table does not cover them.
@@ -1307,23 +1320,28 @@ takes about 3 s for one zap.
 ===============
 
 ``make check`` runs the tests under tests/ and then ``signoff run`` on
-signoff/ain_esd.toml and signoff/clamp_core.toml. The CI run that this
-datasheet quotes (``.ci/run`` on a clean clone of the repaired pad with an
-empty HOME and CI set, 251 tests passed, 18.6 min wall and 109 CPU-minutes)
-ended with these lines. An earlier run of the same netlists, before the last
-documents and records, gave the same row figures.
+signoff/ain_esd.toml, signoff/clamp_core.toml and signoff/pad_cells.toml. The
+CI run that this datasheet quotes (``.ci/run`` on a clean clone of the drawn
+pad cells with an empty HOME and CI set, 273 tests passed, 23.6 min wall and
+134 CPU-minutes) ended with these lines.
 
 ::
 
-    OPEN  spec         32 of 33 items passed, 630 s
-    PASS  faults       3 of 3 items passed, 396 s
+    OPEN  spec         32 of 33 items passed, 694 s
+    PASS  faults       3 of 3 items passed, 480 s
     SIGNOFF OPEN ain_esd (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS clamp_core: 6 passed; not applicable: lef, rebuilt, goals
+    PASS  pex          5 of 5 items passed, 3 s
+    PASS  lvs          5 of 5 items passed, 3 s
+    PASS  drc          5 of 5 items passed, 17 s
+    PASS  spec         2 of 2 items passed, 51 s
+    PASS  faults       1 of 1 items passed, 54 s
+    SIGNOFF PASS pad_cells: 6 passed; not applicable: lef, rebuilt, goals
 
 The open item is the pending row powered_rail_peak (section 4.4), which
-signoff reports as unmet and recorded as out of reach. Four
-planted faults are patches that signoff applies to a copy of the project.
-Each must make its check fail.
+signoff reports as unmet and recorded as out of reach. Five planted faults
+are patches that signoff applies to a copy of the project. Each must make its
+check fail.
 
 .. list-table::
    :header-rows: 1
@@ -1333,25 +1351,35 @@ Each must make its check fail.
      - Caught by
      - Figure moved
    * - secondary_gate_on_vss
-     - secondary gate wired to VSS in place of its gate node
+     - secondary gate wired to VSS in place of its gate node, drawn and
+       entered alike, so LVS matches
      - gate_peak
-     - CORE 3.412 V at ss_hot, 2 ns (fault run of the CI)
+     - CORE 3.480 V at ss_hot, +2 kV, 2 ns (``signoff sim`` of hbm_pad on a
+       patched copy, every cell extracted, before the steering straps were
+       reworked)
    * - bigfet_half_width
      - BigFET drawn with 325 periods and entered at half width, so LVS matches
      - rail_peak
-     - rail 3.038 V at ss_hot, 2 ns (fault run of the CI). The model's rail
-       at 2 kV moves from 2.093 to 3.038 V, at 4 kV from 3.280 to 5.134 V,
-       and K from 1.191 to 0.639 A/V^alpha (model bench on a patched copy,
-       ss_hot, before the pad cells were revised)
+     - rail 3.038 V at ss_hot, 2 ns (fault run of an earlier CI). The model's
+       rail at 2 kV moves from 2.093 to 3.038 V, at 4 kV from 3.280 to
+       5.134 V, and K from 1.191 to 0.639 A/V^alpha (model bench on a patched
+       copy, ss_hot, before the pad cells were revised)
    * - hold_cap_on_vdd
      - driver's hold capacitor tied to VDD, drawn and entered alike
      - ramp_current
-     - BigFET 164.9 mA on the 5 us ramp at ff_hot, sample 3 (fault run of
-       the CI)
+     - BigFET 164.9 mA on the 5 us ramp at ff_hot, sample 3 (fault run of an
+       earlier CI)
    * - bigfet_open_strap
      - MID strap of each BigFET row stops one column short
      - lvs (clamp_core)
      - one stray net per row
+   * - isolation_resistor_short
+     - isolation resistor RISO drawn and entered 1 um long in place of 16 um,
+       so LVS matches
+     - pad_gate_peak (pad_cells)
+     - CORE 2.922 V at ss_hot, +2 kV, 2 ns, and 2.827 V at 10 ns
+       (``signoff sim`` of pad_zap on a patched copy, every cell extracted,
+       before the steering straps were reworked)
 
 15 Open items
 =============

@@ -22,43 +22,44 @@ All five leaf cells are drawn in Magic and pass DRC and LVS, and every figure be
 
 ## 1 Results
 
-doc/datasheet.rst gives every figure with its view and the run that made it. The table below follows it. Each figure is the worst over the five corners, both edges (2 and 10 ns), both signs and the three headers (open, 10 ohm, 1 ohm) where the row has them, and the 8 mismatch samples of the ramp. The row figures come from the CI run of `.ci/run` on a clean clone (`make check`, then `signoff run` on signoff/ain_esd.toml and signoff/clamp_core.toml) of the design described above. In the first configuration the trigger, driver and BigFET are extracted (capacitance only, with the estimated bus resistance of rail_clamp.spice) and the pad cells are schematic, so signoff reports its rows as met on the schematic. The second holds the extracted core alone.
+doc/datasheet.rst gives every figure with its view and the run that made it. The table below follows it. Each figure is the worst over the five corners, both edges (2 and 10 ns), both signs and the three headers (open, 10 ohm, 1 ohm) where the row has them, and the 8 mismatch samples of the ramp. The row figures come from the CI run of `.ci/run` on a clean clone (`make check`, then `signoff run` on signoff/ain_esd.toml, signoff/clamp_core.toml and signoff/pad_cells.toml) of the design described above. Every cell is extracted (capacitance only), with the bus resistance of rail_clamp.spice and the steering units' series resistance of ain_esd.spice. The second configuration holds the core alone and the third the pad cells with the core in their bench.
 
 | Figure | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns | extracted core, schematic pad |
+| rail_peak, 2 kV into VDD | at most 2.4 V | 2.084 V | ss_hot, 2 ns | extracted |
 | core_rail_peak, 2 kV into the clamp alone | at most 2.4 V | 2.084 V | ss_hot, 2 ns | extracted |
-| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 1.372 V | ss_hot, +2 kV, 2 ns | extracted core, schematic pad |
-| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.186 V | tt, 2 ns | extracted core, schematic pad |
-| function, +2 kV pad to VSS | at most 2.8 V | 1.372 V | ss_hot, 2 ns | extracted core, schematic pad |
-| hold and hold_tail, GATE above half the rail | at least 400 / 1000 ns | 2000 ns (whole window) | every corner | extracted core, schematic pad |
-| ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.027 mA | ff_hot, sample 5 | extracted core, schematic pad |
-| clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.753 uA (BigFET 1.152, driver 0.504, trigger 0.097) | ff_cold at 85 C | extracted core |
-| pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 24.15 nA | ff_cold, ff_hot | schematic |
-| total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.037 uA | tt | extracted core, schematic pad |
-| model_agreement, rail at 2 kV | at most 10 % | 0.44 % | ss_cold, 2 ns | model against extracted core |
+| gate_peak, 2 kV pad to VSS, either sign | at most 2.8 V | 1.388 V | ss_hot, +2 kV, 2 ns | extracted |
+| pad_gate_peak, drawn pad cells, 2 kV pad to VSS | at most 2.8 V | 1.388 V | ss_hot, +2 kV, 2 ns | extracted |
+| function_typ, +2 kV pad to VSS | at most 2.8 V | 1.198 V | tt, 2 ns | extracted |
+| function, +2 kV pad to VSS | at most 2.8 V | 1.388 V | ss_hot, 2 ns | extracted |
+| hold and hold_tail, GATE above half the rail | at least 400 / 1000 ns | 2000 ns (whole window) | every corner | extracted |
+| ramp_current, 5 us ramp to 1.32 V | at most 1 mA | 0.027 mA | ff_hot, sample 5 | extracted |
+| clamp_leakage, 1.32 V, 85 C | at most 2 uA | 1.754 uA (BigFET 1.152, driver 0.504, trigger 0.097) | ff_cold at 85 C | extracted |
+| pad_leakage, pad at 0.66 V, 85 C | at most 30 nA | 24.15 nA | ff_cold, ff_hot | extracted |
+| total_leakage, 1.2 V, 27 C | at most 0.5 uA | 0.037 uA | tt | extracted |
+| model_agreement, rail at 2 kV | at most 10 % | 0.45 % | ss_cold, 2 ns | model against extracted transistors |
 | rail_peak_4kv (stretch) | at most 3.0 V | 3.280 V, missed | ss_hot | model |
-| steer_oxide, steering gate to drain | at most 2.8 V | 1.588 V | ss_hot, +2 kV, 2 ns | schematic |
-| steer_nmos_vds, steering NMOS | at most 2.0 V | 1.857 V | ss_cold, +2 kV, 2 ns | schematic |
-| steer_pmos_vds, steering PMOS | at most 2.2 V | 1.156 V | ff_cold, +2 kV, 2 ns | schematic |
-| secondary_vds, secondary NMOS | at most 2.0 V | 1.372 V | ss_hot, +2 kV, 2 ns | extracted core, schematic pad |
-| powered_rail_peak, zap into the charged rail | at most 2.4 V | 2.804 V, missed, out of reach | ff_hot, open, 2 ns | extracted core |
-| powered_gate_peak, powered pad zap from VDD | at most 2.8 V | 1.820 V | ff_cold, open, +2 kV, 2 ns | extracted core, schematic pad |
-| powered_secondary_vds, from VDD and from VSS | at most 2.0 V | 1.853 V | ff_cold, open, +2 kV from VSS, 2 ns | extracted core, schematic pad |
-| powered_secondary_vds_high, at 1.32 V, from VDD and from VSS | at most 2.0 V | 1.952 V | ss_cold, open, from VSS, 10 ns | extracted core, schematic pad |
-| powered_secondary_oxide, detector and secondary gates | at most 2.8 V | 2.149 V | ff_cold, open, -2 kV from VDD, 2 ns | extracted core, schematic pad |
-| powered_steer_oxide | at most 2.8 V | 2.712 V | ff_cold, 1 ohm, -2 kV from VDD, 2 ns | schematic |
-| powered_steer_nmos_vds | at most 2.0 V | 1.867 V | ss_cold, 1 ohm, +2 kV from VDD, 2 ns | schematic |
-| powered_steer_pmos_vds | at most 2.2 V | 2.116 V | ff_cold, 1 ohm, -2 kV from VDD, 2 ns | schematic |
-| release_current, 1 ohm, supply step or pad zap | at most 2 uA | 1.696 uA | ff_hot, supply step | extracted core, schematic pad |
-| release_falls | at most 1 | 1 at every corner | | extracted core, schematic pad |
-| Electrode error, 1 MOhm | none | 11.3 mV | ff corners | model from a schematic pad run |
-| Isolation noise, 0.5 to 150 Hz | none | 75.4 nV rms | ff_hot | model from a schematic .noise run |
-| Shot noise of the pad currents, 0.5 to 150 Hz | none | 1.06 uV rms at 85 C, 0.27 uV rms at 27 C | ff corners | model from schematic pad operating points |
+| steer_oxide, steering gate to drain | at most 2.8 V | 1.570 V | ss_hot, +2 kV, 10 ns | extracted |
+| steer_nmos_vds, steering NMOS | at most 2.0 V | 1.948 V | ss_cold, +2 kV, 2 ns | extracted |
+| steer_pmos_vds, steering PMOS | at most 2.2 V | 1.218 V | ff_cold, +2 kV, 2 ns | extracted |
+| secondary_vds, secondary NMOS | at most 2.0 V | 1.388 V | ss_hot, +2 kV, 2 ns | extracted |
+| powered_rail_peak, zap into the charged rail | at most 2.4 V | 2.803 V, missed, out of reach | ff_hot, open, 2 ns | extracted |
+| powered_gate_peak, powered pad zap from VDD | at most 2.8 V | 1.841 V | ff_cold, open, +2 kV, 10 ns | extracted |
+| powered_secondary_vds, from VDD and from VSS | at most 2.0 V | 1.841 V | ff_cold, open, +2 kV from VDD, 10 ns | extracted |
+| powered_secondary_vds_high, at 1.32 V, from VDD and from VSS | at most 2.0 V | 1.971 V | ss_cold, open, from VDD, 10 ns | extracted |
+| powered_secondary_oxide, detector and secondary gates | at most 2.8 V | 2.128 V | ff_cold, open, -2 kV from VDD, 2 ns | extracted |
+| powered_steer_oxide | at most 2.8 V | 2.775 V | ff_cold, 1 ohm, -2 kV from VDD, 2 ns | extracted |
+| powered_steer_nmos_vds and its _vss twin | at most 2.0 V | 1.934 V | ss_cold, open, +2 kV from VSS, 2 ns | extracted |
+| powered_steer_pmos_vds | at most 2.2 V | 2.153 V | ff_cold, 1 ohm, -2 kV from VDD, 2 ns | extracted |
+| release_current, 1 ohm, supply step or pad zap | at most 2 uA | 1.696 uA | ff_hot, supply step | extracted |
+| release_falls | at most 1 | 1 at every corner | | extracted |
+| Electrode error, 1 MOhm | none | 11.3 mV | ff corners | model from an extracted pad run |
+| Isolation noise, 0.5 to 150 Hz | none | 75.4 nV rms | ff_hot | model from an extracted .noise run |
+| Shot noise of the pad currents, 0.5 to 150 Hz | none | 1.06 uV rms at 85 C, 0.27 uV rms at 27 C | ff corners | model from extracted pad operating points |
 
-The steering and secondary rows and the powered rows are the project's own. The steering and secondary rows hold every device on PAD and CORE to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The steering units carry the junction resistance of the kit's own high-current ESD diodes (486 ohm um for p+ in n-well, 339 ohm um for n+ in p-well, `make kit-diode`), 20.5 ohm per PMOS unit and 7.25 ohm per NMOS unit with contacts, vias and metal, and the drains were grown until every steering row holds with it. Both steering channels conduct beside their junctions, with 0.12 to 1.45 mA at the pad's peak against 0.25 to 1.3 A in the junctions (CI run, datasheet sections 4.2 and 4.4). The powered rows apply every zap also to a domain held at the corner's supply through a header of 1 or 10 ohm, or with the header open and the rail still charged, with the pad idling at VDD and, for the positive zap, at VSS through a 1 MOhm electrode. The delay from the zap's step to GATE at the starting rail is 0.57 to 0.73 ns, where the extracted BigFET with an ideal gate allows 0.3 ns (`make bound`, doc/bound.csv), so powered_rail_peak is marked out of reach with the bound and its three best driver attempts (doc/attempts/) and stays printed as unmet.
+The steering and secondary rows and the powered rows are the project's own. The steering and secondary rows hold every device on PAD and CORE to the 2.8 V thin-oxide limit and to the lowest drain breakdown of the SG13G2 Process Specification, which the kit's models do not show. The steering units carry the junction resistance of the kit's own high-current ESD diodes (486 ohm um for p+ in n-well, 339 ohm um for n+ in p-well, `make kit-diode`) with the wiring of the drawn cell, 23.72 ohm per PMOS unit and 8.42 ohm per NMOS unit, where the rc extraction's pad-side figure is carried because it reads above the count (`make pad-rc`). Both steering channels conduct beside their junctions, with 0.46 to 1.54 mA at the pad's peak against about 1 to 1.3 A in the junctions (CI run, datasheet sections 4.2 and 4.4). The powered rows apply every zap also to a domain held at the corner's supply through a header of 1 or 10 ohm, or with the header open and the rail still charged, with the pad idling at VDD and, for the positive zap, at VSS through a 1 MOhm electrode. A powered run whose operating point starts the rail or a held pad away from its level is stopped and voided (bench/start_check.spice). The delay from the zap's step to GATE at the starting rail is 0.58 to 0.74 ns, where the extracted BigFET with an ideal gate allows 0.3 ns (`make bound`, doc/bound.csv), so powered_rail_peak is marked out of reach with the bound and its three best driver attempts (doc/attempts/) and stays printed as unmet.
 
-The model agrees with the extracted transistors within 0.44 % at 2 kV, within 3.4 % at 0.5 kV and within 0.65 % at 4 kV at every corner (CI run). The drawn cells take 1553 um2 (trigger), 10,415 um2 (driver) and 6243 um2 (BigFET), 18,211 um2 in all, as signoff reports them. The pad cells are not drawn yet. The recorded targets below were run on the same design unless the datasheet says otherwise. `make crossings` (doc/crossings.csv) runs the shortest bench of each block and the powered pad zap at eight crossings outside the locked corners, and none of its 5280 figures misses a row. CORE peaks at 1.978 V in the powered +2 kV zap at ss, -20 C, res and cap bcs and 1.32 V, where it read 2.124 V before the repair. `make pad-cap` gives the added pad capacitance (datasheet section 10), which the longer steering drains raised about eight times. `make stress` (doc/stress.csv) holds every device facing PAD, CORE or the rail to its limits in the unpowered zaps. `make header-sweep`, `make supply-step` and `make tlp` were last run on the pad cells before this repair, so their records (doc/header_sweep.csv, doc/supply_step.csv, doc/tlp.csv) are of that design.
+The model agrees with the extracted transistors within 0.45 % at 2 kV, within 3.4 % at 0.5 kV and within 0.65 % at 4 kV at every corner (CI run). The drawn cells take 1553 um2 (trigger), 10,415 um2 (driver), 6243 um2 (BigFET), 12,719 um2 (steering cell) and 574 um2 (secondary cell), 31,504 um2 in all, as signoff reports them. The thinnest margins are those of the drawn steering cell: steer_nmos_vds 1.948 V against 2.0 V and powered_steer_oxide 2.775 V against 2.8 V, where the schematic pad read 1.857 and 2.712 V (design notes "Steering cell layout" and "Extracted steering junction"). The recorded targets below were run on the same design unless the datasheet says otherwise. `make pad-views` (doc/pad_views.csv) runs the pad zaps with the pad cells from their schematics and from their layouts, and the sliced extraction gives the schematic's pad_peak within 1.6 mV. `make crossings` (doc/crossings.csv) runs the shortest bench of each block and the powered pad zap at eight crossings outside the locked corners on the drawn cells, and none of its 5504 figures misses a row. CORE peaks at 1.990 V in the powered +2 kV zap at ss, -20 C, res and cap bcs and 1.32 V. `make pad-cap` gives the added pad capacitance, 2.61 to 2.89 pF powered with the drawn PAD plate (datasheet section 10). `make stress` (doc/stress.csv) holds every device facing PAD, CORE or the rail to its limits in the unpowered zaps. It reads the schematic netlists and was last run, as was `make tlp` (doc/tlp.csv), on the repaired pad cells before they were drawn, with the planned 20.5 and 7.25 ohm per unit. `make header-sweep` and `make supply-step` were last run before that repair, so their records (doc/header_sweep.csv, doc/supply_step.csv) are of the earlier design.
 
 ## 2 Use
 
