@@ -82,7 +82,7 @@ def schematic_slices(text, source="schematic"):
             raise NetlistError(f"{source}: {dummy_tokens[0]} is not a whole number of slices of {tokens[0]}")
         hosts.append({"name": tokens[0], "model": dummy_model, "bulk": bulk, "gate": nets[1], "net": net, "other": other,
                       "w": value(params["w"], source), "l": value(params["l"], source),
-                      "units": round(count), "k": round(ratio) + 1, "slice": dummy_tokens[0],
+                      "units": round(count), "k": round(ratio) + 1,
                       "slice_w": dummy["w"], "slice_l": dummy["l"],
                       "slice_as": dummy.get("as", "0"), "slice_ps": dummy.get("ps", "0")})
     return hosts
