@@ -1322,20 +1322,20 @@ takes about 3 s for one zap.
 ``make check`` runs the tests under tests/ and then ``signoff run`` on
 signoff/ain_esd.toml, signoff/clamp_core.toml and signoff/pad_cells.toml. The
 CI run that this datasheet quotes (``.ci/run`` on a clean clone of the drawn
-pad cells with an empty HOME and CI set, 273 tests passed, 23.6 min wall and
+pad cells with an empty HOME and CI set, 274 tests passed, 22.4 min wall and
 134 CPU-minutes) ended with these lines.
 
 ::
 
-    OPEN  spec         32 of 33 items passed, 694 s
-    PASS  faults       3 of 3 items passed, 480 s
+    OPEN  spec         32 of 33 items passed, 745 s
+    PASS  faults       3 of 3 items passed, 395 s
     SIGNOFF OPEN ain_esd (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS clamp_core: 6 passed; not applicable: lef, rebuilt, goals
     PASS  pex          5 of 5 items passed, 3 s
     PASS  lvs          5 of 5 items passed, 3 s
-    PASS  drc          5 of 5 items passed, 17 s
-    PASS  spec         2 of 2 items passed, 51 s
-    PASS  faults       1 of 1 items passed, 54 s
+    PASS  drc          5 of 5 items passed, 14 s
+    PASS  spec         2 of 2 items passed, 44 s
+    PASS  faults       1 of 1 items passed, 46 s
     SIGNOFF PASS pad_cells: 6 passed; not applicable: lef, rebuilt, goals
 
 The open item is the pending row powered_rail_peak (section 4.4), which
