@@ -137,15 +137,15 @@ node at 0 V, and again to the powered domain behind a header (section 4.4).
    * - Rail load
      - 100 pF of cap_cmim decoupling on VDD
    * - CORE load
-     - sg13_lv_nmos gate of 10 um by 1 um. This is also the least load on
-       CORE for which the secondary stays below 2.0 V (review R7).
+     - sg13_lv_nmos gate of 10 um by 1 um
    * - Electrode
      - 1 MOhm source impedance
    * - Header of the powered domain
      - 1 ohm, 10 ohm, or open with the rail charged to VDD
    * - Supply steps
      - below the firing threshold of section 3.1, or the clamp fires and
-       releases once
+       releases. Behind 10 ohm or more it can fire a second time, briefly,
+       as it releases.
 
 The corners pair the trigger's passives with the transistor extremes.
 
@@ -187,11 +187,11 @@ The corners pair the trigger's passives with the transistor extremes.
 ----------------
 
 A fast step of the domain's own supply fires the clamp, which then draws a
-few hundred milliamperes from the header for its timed hold and releases
-once (section 4.5). ``make supply-step`` (bench supply_step, doc/supply_step.csv,
-extracted core, schematic pad) holds the supply step volts below VDD for
-5 us and then raises it to VDD through 1 ohm, and brackets the smallest step
-that lifts GATE above half the rail within 10 mV. A user can judge the header
+few hundred milliamperes from the header for its timed hold and then
+releases (section 4.5). ``make supply-step`` (bench supply_step,
+doc/supply_step.csv, extracted core, schematic pad) holds the supply step
+volts below VDD for 5 us and then raises it to VDD through 1 ohm, and
+brackets the smallest step that lifts GATE above half the rail within 10 mV. A user can judge the header
 and the neighbouring domains against the table. The table was recorded on the pad cells
 before their repair and was not run again. The supply step does not reach
 the pad, and the repair adds only a 40 ns copy of TRIG (100 fF behind
@@ -628,21 +628,31 @@ the rail (own row release_falls).
 ``make header-sweep`` (doc/header_sweep.csv, extracted core, schematic pad)
 runs the release bench at headers of 0.05, 0.3, 1, 3 and 10 ohm and open, at
 the five corners and the eight crossings, and holds every header to the
-release rows. None of its 286 figures misses them. The highest tail current
-is 1.694 uA (ff_hot, supply step, 3 ohm), and no run gives more than one fall
-of GATE. With the previous pad cells the open header at ss_cold_bcs gave two
-falls (design note "Second firing on a floating rail"). With the stacked
-steering cell that case gives none. The header sweep was last run on the pad cells before their
-repair (kit-diode junctions, gate window, kicked secondary) and was not run
-again, so its record is of that design. The release rows themselves come
-from the CI run of the repaired pad.
+release rows. It was last run on the pad cells before their repair
+(kit-diode junctions, gate window, kicked secondary) and was not run again,
+so its record is of that design. None of its 286 figures misses the rows.
+The highest tail current is 1.694 uA (ff_hot, supply step, 3 ohm), and none
+of its runs gives more than one fall of GATE. With the previous pad cells
+the open header at ss_cold_bcs gave two falls (design note "Second firing on
+a floating rail"). With the stacked steering cell that case gives none.
+
+On the present design a 1 ns supply step through 10 ohm at ff_cold, and
+through 100 and 1000 ohm at tt, gives two falls of GATE, because the rail's
+recovery at release fires the clamp once more before it settles to its
+leakage (release bench with those headers, every cell extracted, run outside
+the recorded targets). The release rows themselves come from the CI run of
+the repaired pad, behind 1 ohm.
 
 5 Supply ramp
 =============
 
 A 5 us ramp of VDD from 0 to 1.32 V through 1 ohm must not fire the clamp
-(row ramp_current, at most 1 mA). The table gives the highest BigFET current
-of 8 fixed-seed mismatch samples at each corner.
+(row ramp_current, at most 1 mA). The ramp is a straight line of
+0.264 V/us. The trigger answers the slope of VDD and not the duration of the
+wake-up, so the rating covers a wake-up whose slope nowhere exceeds that of
+the ramp. A steeper wake-up, such as an RC charge through the header that
+settles within 5 us, can fire the clamp. The table gives the highest BigFET
+current of 8 fixed-seed mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -748,14 +758,18 @@ The Python model of section 13 gives the peak rail voltage against the HBM
 charge voltage. Its parameters come from block runs of the same corner, and
 it is compared with hbm_vdd on the extracted core at 0.5, 2 and 4 kV. The
 curves below were made by ``make curves`` at tt and ss_hot (model, with the
-transistor points extracted core and schematic pad cells) before the pad
-cells were revised for the powered domain. The zap goes into VDD with PAD
-open, and the 2 kV points equal those of the CI run at both corners.
+transistor points extracted core and schematic pad cells) before the clamp
+driver was revised for turn-on from a charged rail and the pad cells for the
+powered domain. The zap goes into VDD with PAD open.
 
 .. image:: plots/rail_peak_curve.png
 
-The table gives the model and transistor figures of that run. The table of
-section 7.1 gives them at every corner.
+The table gives the model and transistor figures of that run. The 2 kV
+points of the curves and the table are within 1 mV of those of the CI run at
+both corners. Their 0.5 kV points are of the earlier driver and read higher
+than this design's, whose 0.5 kV figures at the 2 ns edge the model bench of
+the CI run prints (rail_peak_model_0p5kv and rail_peak_transistor_0p5kv).
+The table of section 7.1 gives the agreement at every corner.
 
 .. list-table::
    :header-rows: 1

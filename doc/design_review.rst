@@ -306,9 +306,9 @@ review of that change, with its own simulations of the netlists.
        0.5 um or 1 um by 0.13 um in place of the benches' 10 um by 1 um.
        CORE reaches 2.044 and 2.081 V.
      - low
-     - The datasheet states the benches' front-end gate as the least load on
-       CORE for which the secondary stays below 2.0 V.
-     - Datasheet, operating conditions. No run with a smaller load.
+     - Removed by the secondary's detector, which holds CORE whatever the
+       load. The datasheet names no least load.
+     - No row runs a smaller load.
    * - R8
      - doc/stress.csv, doc/crossings.csv and the README still described the
        1 kOhm cell.
@@ -336,7 +336,8 @@ rerun on the first-cut driver. The driver was then reworked (design notes on
 the powered turn-on and on the release re-fire), and Q1 to Q3 came from an
 independent review of that rework, which got only the specification, the plan
 and the change and ran its own schematic simulations. P7 came from the notes
-of the model step, and Q4 from ``make crossings`` on the reworked driver.
+of the model step, Q4 from ``make crossings`` on the reworked driver, and Q5
+from release runs behind larger headers on the drawn design.
 
 .. list-table::
    :header-rows: 1
@@ -442,6 +443,12 @@ of the model step, and Q4 from ``make crossings`` on the reworked driver.
      - MN1 widened to 0.6 um and CN1 raised to 1.18 pF, 0.071 mA at that
        crossing on the schematic.
      - ``make crossings`` (doc/crossings.csv).
+   * - Q5
+     - Release bench, 1 ns supply step, every cell extracted. 10 ohm at
+       ff_cold, 100 and 1000 ohm at tt give two falls of GATE.
+     - low
+     - The datasheet states the second firing.
+     - Row release_falls, behind 1 ohm only.
 
 4 Powered turn-on
 =================

@@ -1,8 +1,8 @@
 # ain_esd
 
-ain_esd is the ESD protection of one analog input pad and its 1.2 V supply domain on IHP SG13G2, built from sg13_lv transistors and the kit's passives. It serves a wearable biopotential front end whose analog domain is power-gated many times a second, so the rail clamp must stay off through every wake-up and the pad must leak little.
+ain_esd is the ESD protection of one analog input pad and its 1.2 V supply domain on IHP SG13G2, built from sg13_lv transistors and the kit's passives. It serves a wearable biopotential front end whose analog domain is power-gated many times a second, so the rail clamp must stay off through every wake-up no steeper than the 5 us ramp of datasheet section 5, and the pad must leak little.
 
-The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage driver drives the gate: its first stage holds for at least 1 us on a capacitor released by a weak long NMOS, its second stage lets go slowly through a 250 kOhm rhigh, and a 9.6 pF boost capacitor from VDD to GATE both speeds the turn-on from a charged rail and slows the rail's recovery at release, so a powered firing ends once, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, two-high PMOS units to VDD and three-high NMOS units to VSS steer the current into the rails through their drain junctions and channels together, so that no device sees the whole pad voltage from either state of the domain. Each unit's drain is a stripe of the kit ESD diode's width, 1.26 um with 1.0 um to its tap, long enough (27.0 um of perimeter per PMOS unit, 59.3 um per NMOS unit) that the junction resistance taken from the kit's high-current diodes, 486 and 339 ohm um, keeps every steering device within its oxide and breakdown limits. The pad-side PMOS gate is held in a window below the pad through a positive zap, by two diode-connected PMOS from the pad and a pull-down on VDD, so that its channel conducts beside its junction, and the middle NMOS gate is a copy of VDD slowed by an rhigh and a cap_cmim. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), so it conducts through its channel during a zap and is off in operation. Its gate is turned on by three paths: the clamp's GATE net through a 300 kOhm rhigh, a 4 um by 4 um cap_cmim from the pad on the zap's edge, and a small PMOS from CORE whose gate is a 40 ns copy of the trigger node TRIG, which conducts once CORE rises a threshold above the level the rail had before the zap. The last two protect CORE in a powered zap, where the header holds the rail and GATE comes too late, and an n+ diffusion holds the secondary's gate a diode below VSS when the pad falls.
+The rail clamp is an RC-triggered BigFET. A rhigh resistor and a cap_cmim capacitor detect a fast rise of VDD, a three-stage driver drives the gate: its first stage holds for at least 1 us on a capacitor released by a weak long NMOS, its second stage lets go slowly through a 250 kOhm rhigh, and a 9.6 pF boost capacitor from VDD to GATE both speeds the turn-on from a charged rail and slows the rail's recovery at release, so a powered firing ends, and a two-high stack of multi-finger NMOS carries the discharge. At the pad, two-high PMOS units to VDD and three-high NMOS units to VSS steer the current into the rails through their drain junctions and channels together, so that no device sees the whole pad voltage from either state of the domain. Each unit's drain is a stripe of the kit ESD diode's width, 1.26 um with 1.0 um to its tap, long enough (27.0 um of perimeter per PMOS unit, 59.3 um per NMOS unit) that the junction resistance taken from the kit's high-current diodes, 486 and 339 ohm um, keeps every steering device within its oxide and breakdown limits. The pad-side PMOS gate is held in a window below the pad through a positive zap, by two diode-connected PMOS from the pad and a pull-down on VDD, so that its channel conducts beside its junction, and the middle NMOS gate is a copy of VDD slowed by an rhigh and a cap_cmim. Behind the pad, a 2.1 kOhm rppd resistor feeds a secondary NMOS at the protected gate (CORE), so it conducts through its channel during a zap and is off in operation. Its gate is turned on by three paths: the clamp's GATE net through a 300 kOhm rhigh, a 4 um by 4 um cap_cmim from the pad on the zap's edge, and a small PMOS from CORE whose gate is a 40 ns copy of the trigger node TRIG, which conducts once CORE rises a threshold above the level the rail had before the zap. The last two protect CORE in a powered zap, where the header holds the rail and GATE comes too late, and an n+ diffusion holds the secondary's gate a diode below VSS when the pad falls.
 
 All five leaf cells are drawn in Magic and pass DRC and LVS, and every figure below is simulated on their extracted netlists (capacitance only). The steering units' drains carry amperes, so their extracted junctions are cut into the schematic's slices after extraction, and the units' series resistance (the kit diodes' junction term with the wiring of the drawn cell) is carried by resistors in ain_esd.spice, on the rail-side ports of the steering cell. The bus resistance of the core is carried by rail_clamp.spice.
 
